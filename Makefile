@@ -1,7 +1,9 @@
 # GROVE: netlists, logic and sign-off
 
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
@@ -18,9 +20,9 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	  -o $(CURDIR)/$(@D) -N $(@F) $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
-build/grove_seq.v: rtl/grove_seq.sv flow/grove_seq.ys
+build/grove_seq.v: rtl/grove_seq.sv flow/grove_seq.tcl
 	@mkdir -p build
-	yosys -q -l build/grove_seq.yosys.log flow/grove_seq.ys
+	yosys -q -l build/grove_seq.yosys.log -c flow/grove_seq.tcl
 
 build/grove_seq.spice: build/grove_seq.v tools/verilog_to_spice.tcl
 	tclsh tools/verilog_to_spice.tcl build/grove_seq.v \

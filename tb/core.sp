@@ -4,7 +4,7 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/grove.spice
 
 .param vdd=1.2
@@ -29,10 +29,7 @@ cload vref 0 10p
 .control
 set num_threads=1
 op
-let fast_v = v(xgrove.fast)
-let core_ua = -i(vsupply) * 1e6
-echo "fast_v = $&fast_v"
-echo "core_ua = $&core_ua"
+.include inc/state_check.inc
 
 * Q1 against Q2 at equal current, the bipolar part of the spread
 let dvbe = (v(xgrove.va) - v(xgrove.xcore.nq)) * 1e3

@@ -4,12 +4,12 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/grove.spice
 
 .param vdd=1.2
 .param filter_start=0.6
-.option reltol=1e-4 itl1=1000 rshunt=1e12
+.option reltol=1e-4 itl1=1000 gminsteps=10 srcsteps=10 rshunt=1e12
 
 * supply, clock, enable and trim code 8
 vsupply supply 0 {vdd}
@@ -32,32 +32,52 @@ cload vref 0 10p
 
 .control
 set num_threads=1
-save v(vref) v(xgrove.tap) i(vsupply) v(xgrove.fast)
+save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.ok)
 
 * We run four periods to find the chopped mean of the core output, then
 * start again with the filter charged to it, because the filter would take
 * about 1 ms to settle from the one-phase operating point.
 tran 50n 20u
 meas tran tap_mean avg v(xgrove.tap) from=10u to=20u
-alterparam filter_start=$&tap_mean
+
+* A run whose operating point failed has nothing to measure. A failed meas
+* leaves an empty vector, which compares false, so we test for success.
+if tap_mean > 0
+  alterparam filter_start=$&tap_mean
+else
+  echo "no transient: the operating point failed"
+  quit 1
+end
 reset
 
 * 20 chopping periods, figures from the last 10
 tran 50n 100u
-meas tran vref avg v(vref) from=50u to=100u
+meas tran vref_mean avg v(vref) from=50u to=100u
 meas tran supply_current avg i(vsupply) from=50u to=100u
+meas tran ok_min min v(xgrove.ok) from=50u to=100u
+meas tran fast_max max v(xgrove.fast) from=0 to=100u
+meas tran tap_ripple_pp pp v(xgrove.tap) from=50u to=100u
 let idd = -supply_current * 1e6
-echo "idd_ua = $&idd"
+meas tran supply_mean avg v(supply) from=50u to=100u
+let supply_half = supply_mean / 2
 
-* 200 kHz component of vref over 10 whole periods
-let cosine = v(vref) * cos(2 * pi * 200e3 * time)
-let sine = v(vref) * sin(2 * pi * 200e3 * time)
+* state reached: regulating, start-up released, filter bypass off
+let regulating = (vref_mean gt 0.55) and (vref_mean lt 0.65) and (idd gt 4) and (idd lt 16)
+let released = (ok_min gt supply_half) and (fast_max lt 0.1)
+if regulating and released
+  echo "vref = $&vref_mean"
+  echo "idd_ua = $&idd"
+else
+  echo "wrong state: vref $&vref_mean V, supply current $&idd uA, ok down to $&ok_min V, fast up to $&fast_max V"
+  quit 1
+end
+
+* 200 kHz component of vref over 10 whole periods, mean taken out
+let cosine = (v(vref) - vref_mean) * cos(2 * pi * 200e3 * time)
+let sine = (v(vref) - vref_mean) * sin(2 * pi * 200e3 * time)
 meas tran in_phase integ cosine from=50u to=100u
 meas tran quadrature integ sine from=50u to=100u
 let ripple = 2 / 50u * sqrt(in_phase^2 + quadrature^2) * 1e6
 echo "ripple_uv = $&ripple"
-
-meas tran fast_max max v(xgrove.fast) from=0 to=100u
-meas tran tap_ripple_pp pp v(xgrove.tap) from=50u to=100u
 .endc
 .end

@@ -4,7 +4,7 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/grove.spice
 
 .param vdd=1.2
@@ -54,10 +54,7 @@ iinject 0 gate dc 0 ac 0
 .control
 set num_threads=1
 op
-let fast_v = v(xgrove.fast)
-let core_ua = -i(vsupply) * 1e6
-echo "fast_v = $&fast_v"
-echo "core_ua = $&core_ua"
+.include inc/state_check.inc
 
 alter vinject acmag=1
 alter iinject acmag=0
@@ -75,7 +72,14 @@ meas ac phase find loop_deg when loop_db=0
 meas ac dc_gain_db find loop_db at=10
 let pm = 180 + phase
 let fc = crossover / 1e3
-echo "pm_deg = $&pm"
-echo "fc_khz = $&fc"
+
+* A loop that lost its operating point shows little gain at 10 Hz.
+if dc_gain_db gt 20
+  echo "pm_deg = $&pm"
+  echo "fc_khz = $&fc"
+else
+  echo "wrong state: loop gain $&dc_gain_db dB at 10 Hz"
+  quit 1
+end
 .endc
 .end

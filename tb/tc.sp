@@ -4,7 +4,7 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/grove.spice
 
 .param vdd=1.2
@@ -28,7 +28,7 @@ cload vref 0 10p
 
 .control
 set num_threads=1
-save v(vref) v(supply) v(xgrove.fast) v(xgrove.va) v(xgrove.xcore.nq) i(vsupply)
+save v(vref) v(supply) v(xgrove.fast) v(xgrove.ok) v(xgrove.va) v(xgrove.xcore.nq) i(vsupply)
 
 * The output is meant to be the mean of both chopper phases, but with the
 * clock held high the operating point does not converge (Newton, gmin and
@@ -36,11 +36,10 @@ save v(vref) v(supply) v(xgrove.fast) v(xgrove.va) v(xgrove.xcore.nq) i(vsupply)
 * is therefore taken with the clock held low, in phase p2.
 set temp = 27
 op
+.include inc/state_check.inc
 let supply = v(supply)
-let core = -i(vsupply) * 1e6
 let fast_now = v(xgrove.fast)
 set supply = "$&supply"
-set core_ua = "$&core"
 set fast_v = "$&fast_now"
 
 * Readings go to the constants plot because every op opens a new plot.
@@ -147,7 +146,6 @@ echo "vref_27 = $&vref_27"
 echo "tc_ppm = $&tc"
 echo "slope_ppm = $&slope"
 echo "ptat_uv_per_c = $&ptat_slope"
-echo "fast_v = $fast_v"
-echo "core_ua = $core_ua"
+echo "fast_sweep_v = $fast_v"
 .endc
 .end

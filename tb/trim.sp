@@ -4,7 +4,7 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/grove.spice
 
 .param vdd=1.2
@@ -28,18 +28,31 @@ cload vref 0 10p
 
 .control
 set num_threads=1
-save v(vref) v(supply) v(xgrove.fast) i(vsupply)
+save v(vref) v(supply) v(xgrove.fast) v(xgrove.ok) i(vsupply)
 
-op
-let supply = v(supply)
-let core = -i(vsupply) * 1e6
+* The whole-chip operating point converges from scratch only near 27 C, so
+* every code is solved at 27 C and carried to the run's temperature by a DC
+* temperature sweep in steps of at most 5 C. Its last point is the reading.
+* A DC sweep gets itl2 Newton iterations for its first point, not itl1.
+option itl2=1000
+let temp_steps = ceil(abs($temp - 27) / 5)
+if temp_steps < 1
+  let temp_steps = 1
+end
+let temp_step = ($temp - 27) / temp_steps
+if temp_step = 0
+  let temp_step = 1
+end
+set temp_step = "$&temp_step"
+let supply = @vsupply[dc]
 set supply = "$&supply"
-set core_ua = "$&core"
-set fast_v = 0
 
-* Readings go to the constants plot because every op opens a new plot.
+* Readings go to the constants plot because every sweep opens a new plot.
 setplot const
 let vref_code = vector(16)
+let fast_code = vector(16)
+let core_code = vector(16)
+let ok_code = vector(16)
 
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit0 = floor($code / 1) - 2 * floor($code / 2)
@@ -50,14 +63,26 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vtrim1 dc = $supply * bit1
   alter vtrim2 dc = $supply * bit2
   alter vtrim3 dc = $supply * bit3
-  op
-  let index = $code
-  let reading = v(vref)
-  let vref_code[index] = reading
-  let fast_now = v(xgrove.fast)
-  if fast_now > $fast_v
-    set fast_v = "$&fast_now"
+  dc temp 27 $temp $temp_step
+
+* A one-point sweep (a run at 27 C) gives scalars, which cannot be indexed.
+  if length(v(vref)) > 1
+    let last = length(v(vref)) - 1
+    let reading = v(vref)[last]
+    let fast_now = v(xgrove.fast)[last]
+    let core_now = -i(vsupply)[last] * 1e6
+    let ok_now = v(xgrove.ok)[last]
+  else
+    let reading = v(vref)
+    let fast_now = v(xgrove.fast)
+    let core_now = -i(vsupply) * 1e6
+    let ok_now = v(xgrove.ok)
   end
+  let index = $code
+  let vref_code[index] = reading
+  let fast_code[index] = fast_now
+  let core_code[index] = core_now
+  let ok_code[index] = ok_now
   echo "code $code: vref $&reading V"
 end
 
@@ -85,12 +110,23 @@ while index < 15
   let index = index + 1
 end
 
+* state reached at the mid code: regulating, filter bypass off
+let fast_v = vecmax(fast_code)
+let core_ua = core_code[8]
+let vref_mid = vref_code[8]
+let ok_min = vecmin(ok_code)
+if (vref_mid gt 0.55) and (vref_mid lt 0.65) and (core_ua gt 4) and (core_ua lt 16) and (fast_v lt 0.1) and (ok_min gt $supply / 2)
+  echo "fast_v = $&fast_v"
+  echo "core_ua = $&core_ua"
+else
+  echo "wrong state: vref $&vref_mid V at code 8, supply current $&core_ua uA, fast up to $&fast_v V, ok down to $&ok_min V"
+  quit 1
+end
+
 echo "trim_low_pct = $&trim_low"
 echo "trim_high_pct = $&trim_high"
 echo "step_min_pct = $&step_min"
 echo "step_max_pct = $&step_max"
 echo "out_of_order = $&out_of_order"
-echo "fast_v = $fast_v"
-echo "core_ua = $core_ua"
 .endc
 .end

@@ -4,7 +4,7 @@
 * Corners: swap the .lib section and vdd, and set the temperature from outside.
 
 .lib cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/grove_seq.spice
 
 .param vdd=1.2

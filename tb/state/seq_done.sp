@@ -1,7 +1,7 @@
 * Sequencer done state at 1.2 V, clock low, for the benches' operating-point hints
 
 .lib cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../build/grove_seq.spice
 
 .param vdd=1.2

@@ -66,7 +66,7 @@ make test
 | grove_seq | rtl/grove_seq.sv | clk en ok fast vdd vss |
 | grove | spice/grove.spice | vdd vss en clk trim0 trim1 trim2 trim3 vref |
 
-The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.25 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. The sequencer is mapped to the kit's standard cells by `flow/grove_seq.ys` and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
+The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.25 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. The sequencer is mapped to the kit's standard cells by `flow/grove_seq.tcl` (run by `yosys -c`) and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
 
 Trim code 8 (trim3 high) is the untrimmed mid code. The trim spans -3.2 % to +2.8 % of 0.6 V in 0.4 % steps.
 

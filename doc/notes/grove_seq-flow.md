@@ -2,7 +2,7 @@
 
 ## Liberty cells as black boxes
 
-The first run of flow/grove_seq.ys stopped at `check -assert` with
+The first run of flow/grove_seq.tcl stopped at `check -assert` with
 `Wire grove_seq.\fast is used but has no driver`, although the netlist had an
 inverter driving fast. The mapped cells were unknown modules to Yosys, so it had
 no port directions for them and took every cell pin as a load. The script now

@@ -10,7 +10,7 @@ This is the failure described in grove_seq-timestep.md. A Newton iteration over 
 
 ## Fix in the benches
 
-Both decks place breakpoints every 0.1 ns from 0.5 ns before to 3.5 ns after each clock edge, then every 1 ns up to 30 ns, which covers the dead time at every corner. The enable bench adds a breakpoint every 0.2 ns for 1 us after the enable edge. The sources load nothing. With these, tb/enable.sp runs through the start-up at tt. A pulse train with a zero pulse width places no breakpoints in ngspice, so the enable window uses a pulse width equal to the edge time.
+Both decks place breakpoints every 0.1 ns from 0.5 ns before to 3.5 ns after each clock edge, then every 1 ns up to 30 ns, which covers the dead time at every corner. The enable bench adds a breakpoint every 0.2 ns for 1 us after the enable edge. The sources load nothing. With these, tb/enable.sp runs to the end at tt, in 59 minutes of CPU. Most of that goes into the short steps at the 570 or so clock edges. A pulse train with a zero pulse width places no breakpoints in ngspice, so the enable window uses a pulse width equal to the edge time.
 
 ## Still open
 
