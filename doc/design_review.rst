@@ -18,13 +18,13 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Q1 is 24 and Q2 192 separate npn13G2 instances, trim of 0.4 % steps from -3.2 % to +2.8 %.
      - spread (main, 30 samples); dvbe_sigma (core, 30 samples)
-     - spread open: 0.50 % sigma/mean over the 7 of 30 samples that ran to the end; dvbe_sigma 0.53 mV over 4 samples (limit 0.63 mV), open
+     - spread open: 0.470 % sigma/mean over 29 of 30 samples at tt (sample 2 has no operating point); dvbe_sigma 0.589 mV over the same 29 samples (limit 0.63 mV), open
    * - R2
      - A 5 mV amplifier offset puts a 7 to 10 % triangle on every current gated by vg, and the buffer's sink current carries it to vref as about 1 mV.
      - serious
      - iamp and ibuf come from PMOS copies whose gate sees vg through 4.9 Mohm of rhigh and 15 pF (a 2 kHz pole).
      - ripple (main, 30 samples, three corners)
-     - ripple open: 3.1 uV at tt, 0.2 to 6.9 uV on 7 samples, most samples give no figure
+     - ripple open: 0.66 to 11.4 uV over 29 samples at tt (limit 100 uV), no figure at slow_cold and fast_hot
    * - R3
      - At slow_cold the minimum-length tap and bypass gates are off, the ladder's slow mode is 350 to 460 us, and 160 us of bypass leaves 5 to 33 % of the step.
      - serious
@@ -42,7 +42,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Every static-clock bench starts from nodesets of the done state (every flip-flop node) and prints v(fast) and the supply current.
      - fast_noise, fast_psrr, fast_stab_core, fast_stab_buf; tc prints fast_v
-     - fast_v 0.1 uV at tt on every static-clock bench, open at slow_cold and fast_hot
+     - fast_v 0.1 uV at tt on every static-clock bench, open at slow_cold and fast_hot, where the operating point fails; every bench now checks ok, fast, vref and the supply current before it prints
    * - R6
      - Below diode turn-on va and vb both equal I R2, so a start-up that releases on any current can leave the core in the dead band.
      - serious
@@ -54,13 +54,13 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Power-down by a series switch in the mirror sources, and a stacked pull-down in the start-up.
      - startup_leak (startup_off); tc at fast_hot
-     - startup_leak missed: 3.1 nA at fast_hot (0.002 nA at tt); tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), no figure at fast_hot
+     - startup_leak missed: 3.1 nA at fast_hot (0.002 nA at tt); tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed)
    * - R8
      - Only the output device is cascoded, so A and B see vdd minus va, which moves 0.21 V over temperature.
      - serious
      - All three branches are cascoded from one bias referred to vdd, so every mirror drain sits about 0.28 V below vdd (see P1).
      - tc, psrr
-     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), no figure at fast_hot; psrr 60.9 dB at tt (limit 40), open at slow_cold and fast_hot
+     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed); psrr 60.9 dB at tt (limit 40), open at slow_cold and fast_hot
    * - R9
      - A Miller-compensated buffer caps PSRR near 40 dB at 1 kHz.
      - serious
@@ -84,22 +84,22 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - minor
      - main starts from the operating point with the sequencer done and the filter charged to the chopped mean, and records 30 periods.
      - the CPU time of each bench in the README
-     - main 143 s, tc 56 s and noise 10 s at tt; startup and enable are too long for CI
+     - main 280 s a sample with breakpoints at every clock edge, tc 85 s, trim 47 s and noise 8 s at tt; a failed run at a corner stops after 100 to 265 s; startup and enable are too long for CI
    * - P1
      - The output cascode cannot hold its source above va when warm: va falls to about 0.46 V at 85 C while the top of R3 must reach 0.617 V.
      - serious
      - Already in the first cut: one cascode bias referred to vdd for all three branches, so the mirror drains match whatever va and the tap voltage are.
      - tc, psrr
-     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), no figure at fast_hot
+     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed)
    * - P2
      - No row checks the trim codes, so a swapped trim bit or a short range passes every locked row.
      - serious
      - A trim bench steps all 16 codes and rows hold both end points, the smallest and largest step and the order.
      - trim_low, trim_high, trim_step_min, trim_step_max, trim_order (trim)
-     - trim rows met at tt (-3.36 %, +2.94 %, steps 0.419 to 0.420 %), open at the corners
+     - trim rows met at tt, slow_cold and fast_hot (-3.35 to -3.36 %, +2.93 to +2.94 %, steps 0.418 to 0.422 %, none out of order)
    * - D1
      - The thin-oxide mirror gates draw 1 to 6 nA each of tunnelling current from vg, which the amplifier must supply as an input error outside the chopper (found in simulation, doc/notes/grove_core-gate-leakage.md).
      - serious
      - None yet; the thick-oxide PMOS does not fit the 1.14 V supply. More amplifier gm or less gate area on vg come next.
      - tc at every corner
-     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), no figure at fast_hot
+     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed)

@@ -25,6 +25,10 @@ vtrim0 trim0 0 0
 xgrove vdd 0 en clk trim0 trim1 trim2 trim3 vref grove
 cload vref 0 10p
 
+* A mismatch sample with a long step across a clock edge stops with a
+* timestep too small at tt, so every edge gets breakpoints.
+.include inc/clock_breakpoints.inc
+
 * Sequencer done, filter charged to the chopped mean of the core output
 .include inc/nodeset.inc
 .include inc/seq_done.inc

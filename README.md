@@ -14,27 +14,30 @@ A current-mode (Banba) core sums a PTAT and a CTAT current in three cascoded PMO
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet) and from `signoff sim signoff/grove.toml BENCH` runs of the committed benches, except where a row says otherwise. Rows marked open are in `signoff/pending` with their reasons.
+All figures come from the schematic netlists (no layout is drawn yet) and from `signoff sim signoff/grove.toml BENCH --corner CORNER` runs of the committed benches, with the default 30 samples where a row has samples. Rows marked open are in `signoff/pending` with their reasons. No figure here comes from the model, which is not built yet.
 
 | Row | Limit | Figure | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
 | vref_typ | 0.597 to 0.603 V | 0.5995 V | tt | schematic | main | met |
 | idd | 12 uA at most | 7.98 uA | tt | schematic | main | met |
-| vref | 0.585 to 0.615 V | 0.5995 V at tt, no figure at slow_cold and fast_hot | every | schematic | main | open |
-| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.50 % over the 7 of 30 samples that ran to the end | tt, 30 samples | schematic | main (earlier 40 us + 150 us version) | open |
-| ripple | 100 uV peak | 3.1 uV at tt, 0.2 to 6.9 uV on 7 samples | every, 30 samples | schematic | main | open |
-| tc | 50 ppm/C | 31.7 (tt), 5.4 (slow_cold), no figure at fast_hot | every | schematic | tc | open |
-| noise | 40 uVrms | 29.5 uVrms at tt | every | schematic, .noise estimate | noise | open |
+| vref | 0.585 to 0.615 V | 0.5995 V at tt, no figure at slow_cold and fast_hot (operating point fails) | every | schematic | main | open |
+| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.470 % over 29 of 30 samples (sample 2 has no operating point) | tt, 30 samples | schematic | main | open |
+| ripple | 100 uV peak | 1.39 uV at the nominal tt run, 0.66 to 11.4 uV over 29 samples at tt, no figure at slow_cold and fast_hot | every, 30 samples | schematic | main | open |
+| tc | 50 ppm/C | 31.7 (tt), 5.4 (slow_cold), 84.9 (fast_hot) | every, trimmed at 27 C | schematic | tc | missed at fast_hot |
+| noise | 40 uVrms | 29.5 uVrms at tt, no figure at slow_cold and fast_hot | every | schematic, .noise estimate | noise | open |
 | psrr | 40 dB at 1 kHz | 60.9 dB at tt | every | schematic | psrr | open |
-| pm_core | 50 deg | 78.8 deg at tt (crossover 39.5 kHz) | every | schematic | stab_core | open |
+| pm_core | 50 deg | 78.8 deg at tt (crossover 39.6 kHz) | every | schematic | stab_core | open |
 | pm_buf | 50 deg | 65.5 deg at tt (crossover 241 kHz) | every | schematic | stab_buf | open |
-| settle, settle_enable | 1 ms | not run in CI | every | schematic | startup, enable | open |
+| settle, settle_enable | 1 ms | not run in CI, and no start from a supply ramp shown yet | every | schematic | startup, enable | open |
 | model, logic_* | | not built | | | | open |
-| trim range and steps (project) | -3.4 to -3.0 %, 2.6 to 3.0 %, steps 0.3 to 0.5 % | -3.36 %, +2.94 %, 0.419 to 0.420 % | tt | schematic | trim | open at the corners |
-| dvbe_sigma (project) | 0.63 mV | 0.53 mV over 4 samples | tt | schematic | core | open |
+| trim range and steps (project) | -3.4 to -3.0 %, 2.6 to 3.0 %, steps 0.3 to 0.5 %, none out of order | -3.36 %, +2.94 %, 0.419 to 0.420 % (tt); -3.35 %, +2.93 %, 0.418 to 0.419 % (slow_cold); -3.36 %, +2.94 %, 0.419 to 0.422 % (fast_hot) | every | schematic | trim | met |
+| dvbe_sigma (project) | 0.63 mV | 0.589 mV over 29 of 30 samples (sample 2 has no operating point) | tt, 30 samples | schematic | core | open |
 | startup_leak (project) | 0.3 nA | 0.002 (tt), 0.020 (slow_cold), 3.1 nA (fast_hot) | every | schematic | startup_off | missed |
+| fast_* and core_crossover (project) | 0.1 V, 50 kHz | 0.1 uV of fast on every static bench and 39.6 kHz at tt | every | schematic | noise, psrr, stab_core, stab_buf | open at the corners |
 
 The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. With that flicker left in, the tt figure is 69.7 uVrms. The bench prints its largest contributors: the core mirror devices B and O (17.1 and 11.0 uVrms), the filter's second resistor (7.8 uVrms) and R1 (6.8 uVrms).
+
+The start-up is not sound yet. In tb/startup.sp the start-up's comparator node floats during the supply ramp, so ok rises while the core is still off. The kick then comes only when the node decays, about 104 us into the run at tt and not within 400 us at slow_cold (doc/notes/startup-power-up-ok.md). The revised grove_startup of the plan (a defined comparator node, hysteresis as a fraction of the threshold, a current-limited pull-down on vg) is not built yet.
 
 ## Getting started
 
@@ -76,18 +79,18 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 
 | Bench | What it runs | Figures | CPU time at tt |
 |---|---|---|---|
-| main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it | vref, idd_ua, ripple_uv (200 kHz Fourier component), fast_max | 143 s |
-| tc | trim search at 27 C, then -20 to 85 C in 5 C steps, clock held low | tc_ppm, trim_code, slope_ppm | 56 s |
-| noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl | noise_uvrms, noise_with_flicker_uvrms | 10 s |
-| psrr | .ac on the supply | psrr_db at 1 kHz, 100 Hz and 10 kHz | not recorded |
-| stab_core | Middlebrook double injection at the amplifier output | pm_deg, fc_khz | 5 s |
-| stab_buf | the same at the buffer's feedback input, 10 pF load | pm_deg, fc_khz | 6 s |
-| trim | all 16 codes at the corner's temperature | trim_low_pct, trim_high_pct, step_min_pct, step_max_pct, out_of_order | not recorded |
-| core | operating point, 30 samples for the bipolar matching | dvbe_mv, vb_minus_va_mv | not recorded |
+| main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it, with breakpoints at every clock edge | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean taken out) | 280 s (a mismatch sample) |
+| tc | trim search at 27 C, then -20 to 85 C by temperature sweeps from 27 C, clock held low | tc_ppm, trim_code, slope_ppm | 85 s |
+| noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl | noise_uvrms, noise_with_flicker_uvrms | 8 s |
+| psrr | .ac on the supply | psrr_db at 1 kHz, 100 Hz and 10 kHz | 7 s |
+| stab_core | Middlebrook double injection at the amplifier output | pm_deg, fc_khz | 9 s |
+| stab_buf | the same at the buffer's feedback input, 10 pF load | pm_deg, fc_khz | 9 s |
+| trim | all 16 codes, each solved at 27 C and carried to the corner's temperature by a sweep | trim_low_pct, trim_high_pct, step_min_pct, step_max_pct, out_of_order | 47 s |
+| core | operating point, 30 samples for the bipolar matching | dvbe_mv, vb_minus_va_mv | 5 s |
 | startup_off | grove_startup alone, released, vg held | vg_leak_na | under 1 s |
-| startup, enable | 1.4 ms from a supply ramp or an enable edge (not in the sign-off yet) | settle_ms, ok_ms, release_ms | about 25 minutes (block bench estimate) |
+| startup, enable | 1.4 ms from a supply ramp or an enable edge (not in the sign-off yet) | settle_ms, ok_ms, release_ms | enable 59 min (doc/notes/startup-timestep.md) |
 
-Each static-clock bench also prints fast_v and core_ua. The times are the wall-clock time of one `signoff sim` run at tt on a shared 8-core machine, one ngspice thread a run, so they are upper bounds of the CPU time.
+Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. The times are the user CPU time of one `signoff sim` run at tt, one ngspice thread a run. At slow_cold and fast_hot the operating point of every bench except tc and trim still fails, and such a run stops after 100 to 265 s of CPU (main 104 s, noise 191 and 264 s).
 
 ## Layout of the repository
 
@@ -95,7 +98,7 @@ Each static-clock bench also prints fast_v and core_ua. The times are the wall-c
 |---|---|
 | xschem | leaf schematics, xschemrc |
 | spice | grove.spice, the top level |
-| rtl, flow | grove_seq.sv and its Yosys script |
+| rtl, flow | grove_seq.sv and its Yosys script (Tcl) |
 | tb | sign-off benches, tb/blocks block benches, tb/state operating-point runs |
 | tools | the noise report, the netlist writer and the nodeset writer (Tcl) |
 | signoff | grove.toml, the copy of the locked grove.limits.toml, pending |
