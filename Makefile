@@ -71,3 +71,39 @@ build/state/clkgen_low.inc: tb/state/clkgen_low.sp build/xschem/grove_clkgen.spi
 	cd build/state && ngspice -b ../../tb/state/clkgen_low.sp > clkgen_low.log 2>&1
 	tclsh tools/raw_nodeset.tcl build/state/clkgen_low.raw xclkgen xgrove. > $@.tmp
 	mv $@.tmp $@
+
+# Layout: rppd units from the kit's PCells, then the Magic script, then the kit's DRC deck
+
+RPPD_LENGTH_rppd_r2 := 33.5u
+RPPD_LENGTH_rppd_r1 := 28.75u
+RPPD_LENGTH_rppd_r30 := 28.075u
+RPPD_LENGTH_rppd_tap := 4.6u
+RPPD_CELLS := $(patsubst %,build/layout/cells/%.gds,rppd_r2 rppd_r1 rppd_r30 rppd_tap)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= python3
+
+layout: build/layout/grove_core.gds
+
+build/layout/cells/%.gds: layout/pcells.py
+	@mkdir -p $(@D)
+	klayout -b -rd pcell=rppd -rd name=$* -rd "params=w=0.5u l=$(RPPD_LENGTH_$*) b=0" \
+	  -rd out=$@ -r layout/pcells.py > build/layout/cells/$*.log 2>&1
+
+build/layout/grove_core.gds: layout/grove_core.tcl $(RPPD_CELLS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/grove_core.tcl < /dev/null > build/layout/grove_core.log 2>&1
+	@grep -q '^grove_core bbox' build/layout/grove_core.log || \
+	  { rm -f $@; echo "Magic stopped early (see build/layout/grove_core.log)"; exit 1; }
+
+# Main and extra rules, no density, on one thread
+layout-drc: build/layout/grove_core.gds
+	rm -rf build/layout/drc
+	$(PYTHON_EXE) $(DRC_DECK) --path=build/layout/grove_core.gds --topcell=grove_core --run_dir=build/layout/drc \
+	  --no_density --mp=1 --density_thr=1 > build/layout/drc.log 2>&1 || true
+	$(PYTHON_EXE) layout/drc_summary.py build/layout/drc
+
+layout-png: build/layout/grove_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/grove_core.gds doc/layout/grove_core_arrays.png \
+	  "grove_core arrays: make layout-png, layout/grove_core.tcl at $$(git rev-parse --short HEAD)"
+
+.PHONY: layout layout-drc layout-png
