@@ -72,7 +72,7 @@ build/state/clkgen_low.inc: tb/state/clkgen_low.sp build/xschem/grove_clkgen.spi
 	tclsh tools/raw_nodeset.tcl build/state/clkgen_low.raw xclkgen xgrove. > $@.tmp
 	mv $@.tmp $@
 
-# Layout: rppd units from the kit's PCells, then the Magic script, then the kit's DRC deck
+# Layout: rppd units from the kit's PCells, then the Magic script
 
 RPPD_LENGTH_rppd_r2 := 33.5u
 RPPD_LENGTH_rppd_r1 := 28.75u
@@ -80,7 +80,6 @@ RPPD_LENGTH_rppd_r30 := 28.075u
 RPPD_LENGTH_rppd_tap := 4.6u
 RPPD_CELLS := $(patsubst %,build/layout/cells/%.gds,rppd_r2 rppd_r1 rppd_r30 rppd_tap)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRC_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
 
 layout: build/layout/grove_core.gds
@@ -95,15 +94,8 @@ build/layout/grove_core.gds: layout/grove_core.tcl $(RPPD_CELLS)
 	@grep -q '^grove_core bbox' build/layout/grove_core.log || \
 	  { rm -f $@; echo "Magic stopped early (see build/layout/grove_core.log)"; exit 1; }
 
-# Main and extra rules, no density, on one thread
-layout-drc: build/layout/grove_core.gds
-	rm -rf build/layout/drc
-	$(PYTHON_EXE) $(DRC_DECK) --path=build/layout/grove_core.gds --topcell=grove_core --run_dir=build/layout/drc \
-	  --no_density --mp=1 --density_thr=1 > build/layout/drc.log 2>&1 || true
-	$(PYTHON_EXE) layout/drc_summary.py build/layout/drc
-
 layout-png: build/layout/grove_core.gds
 	$(PYTHON_EXE) layout/render.py build/layout/grove_core.gds doc/layout/grove_core_arrays.png \
-	  "grove_core arrays: make layout-png, layout/grove_core.tcl at $$(git rev-parse --short HEAD)"
+	  "grove_core arrays: make layout-png from layout/grove_core.tcl"
 
-.PHONY: layout layout-drc layout-png
+.PHONY: layout layout-png

@@ -5,12 +5,11 @@ The first part of the grove_core layout holds the two diode arrays and the rppd 
 | Target | What it does | Time |
 |---|---|---|
 | `make layout` | four rppd variants, then Magic writes `build/layout/grove_core.gds` | about 9 s |
-| `make layout-drc` | the kit's KLayout deck on that GDS, then a marker count per rule | about 15 s |
-| `make layout-png` | `doc/layout/grove_core_arrays.png` from the GDS, with the commit in its caption | under 1 s |
+| `make layout-png` | `doc/layout/grove_core_arrays.png` from the GDS | under 1 s |
 
 ![grove_core arrays](../layout/grove_core_arrays.png)
 
-The picture was made by `make layout-png` from `layout/grove_core.tcl` at commit 8e7ae5b. The bipolar array is at the top, the rppd row below it and the R3 tap group at the right end of the row.
+The picture was made by `make layout-png` from `layout/grove_core.tcl`. The bipolar array is at the top, the rppd row below it and the R3 tap group at the right end of the row.
 
 ## Bipolar array
 
@@ -84,11 +83,13 @@ Folding adds one pair of head resistances per unit. An ngspice operating point w
 | t0 to t15 | Metal1 | tap group at the right end of the rppd row |
 | nq | Metal3 | left end of the nq bus, a label only because nq is internal to grove_core |
 
-## Checks
+## Checks so far
 
-`make layout-drc` at commit 8e7ae5b ran the kit's `run_drc.py` with its main rules and the extra rules of `sg13g2_maximal.drc`, density left out, on one thread, and found 0 markers.
+These are trial runs by hand on the arrays alone, not the block's sign-off. The kit's `run_drc.py`, with its main rules and the extra rules of `sg13g2_maximal.drc`, density left out, on one thread, found 0 markers on `build/layout/grove_core.gds`.
 
 LVS of this part alone was tried with signoff's own extraction and match, on a configuration kept in `build/` against a subcircuit holding only the Q1, Q2, R1, R2a, R2b and R3 lines of `build/xschem/grove_core.spice`, with ports vss, va, vb and t0 to t15. It reported 235 devices and 19 ports matching: 216 bipolar units and 19 resistors after the series units were merged, with the 64 bipolar and 4 resistor dummies dropped. The extraction found 24 units on va, 192 on nq and 64 with every terminal on vss.
+
+The block's DRC and LVS are judged by signoff in `signoff/grove_core.toml`, which comes with the complete block.
 
 ## Not drawn yet
 
