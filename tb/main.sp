@@ -76,12 +76,6 @@ else
   quit 1
 end
 
-* 200 kHz component of vref over 10 whole periods, mean taken out
-let cosine = (v(vref) - vref_mean) * cos(2 * pi * 200e3 * time)
-let sine = (v(vref) - vref_mean) * sin(2 * pi * 200e3 * time)
-meas tran in_phase integ cosine from=50u to=100u
-meas tran quadrature integ sine from=50u to=100u
-let ripple = 2 / 50u * sqrt(in_phase^2 + quadrature^2) * 1e6
-echo "ripple_uv = $&ripple"
+.include inc/ripple.inc
 .endc
 .end
