@@ -52,15 +52,15 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
    * - R7
      - A clamp or a single pull-down on vg leaks 15 to 20 nA at 85 C, over 100 ppm/C.
      - serious
-     - Power-down by a series switch in the mirror sources, and a stacked pull-down in the start-up.
+     - Power-down by a series switch in the mirror sources. The start-up pulls vg only through two thick-oxide switches over a current limit, and no thin-oxide gate sits on vg.
      - startup_leak (startup_off); tc at fast_hot
-     - startup_leak missed: 3.1 nA at fast_hot (0.002 nA at tt); tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed)
+     - startup_leak met: 0.0012, 0.0011 and 0.0031 nA at tt, slow_cold and fast_hot; tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed)
    * - R8
      - Only the output device is cascoded, so A and B see vdd minus va, which moves 0.21 V over temperature.
      - serious
      - All three branches are cascoded from one bias referred to vdd, so every mirror drain sits about 0.28 V below vdd (see P1).
      - tc, psrr
-     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed); psrr 60.9 dB at tt (limit 40), open at slow_cold and fast_hot
+     - tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed); psrr 60.9 dB at tt (limit 40), open at slow_cold and fast_hot
    * - R9
      - A Miller-compensated buffer caps PSRR near 40 dB at 1 kHz.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Already in the first cut: one cascode bias referred to vdd for all three branches, so the mirror drains match whatever va and the tap voltage are.
      - tc, psrr
-     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed)
+     - tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed)
    * - P2
      - No row checks the trim codes, so a swapped trim bit or a short range passes every locked row.
      - serious
@@ -102,4 +102,4 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - None yet; the thick-oxide PMOS does not fit the 1.14 V supply. More amplifier gm or less gate area on vg come next.
      - tc at every corner
-     - tc 31.7 ppm/C at tt and 5.4 at slow_cold (limit 50), 84.9 at fast_hot (missed)
+     - tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed)

@@ -33,24 +33,53 @@ cload vref 0 10p
 vwindow window 0 pulse(0 0.001 20u 0.2n 0.2n 0.2n 0.8n 1250)
 rwindow window 0 1k
 
+.include inc/ok_edge_guard.inc
+
 .control
 set num_threads=1
-save v(vref) v(xgrove.ok) v(xgrove.fast) v(supply)
+save v(vref) v(xgrove.ok) v(xgrove.fast) v(supply) i(vsupply)
++ @n.xgrove.xea.xmnt.nsg13_lv_nmos[ids]
 
 tran 50n 1.42m
 
-* final value over 10 chopping periods
-meas tran vref_final avg v(vref) from=1.37m to=1.42m
+* state at the end: ok high, filter bypass released, supply current in range
+let last = length(time) - 1
 let half = vecmax(v(supply)) / 2
+let end_s = time[last]
+let ok_end = v(xgrove.ok)[last]
+let fast_end = v(xgrove.fast)[last]
+let supply_ua = -i(vsupply)[last] * 1e6
+let released = (ok_end gt half) and (fast_end lt 0.1) and (supply_ua gt 4) and (supply_ua lt 16)
+if end_s lt 1.419e-3
+  echo "wrong state: the transient stopped at $&end_s s"
+  quit 1
+end
+if released eq 0
+  echo "wrong state: ok $&ok_end V, fast $&fast_end V, supply current $&supply_ua uA at the end"
+  quit 1
+end
+
+* final value over 10 chopping periods
+meas tran vref_end avg v(vref) from=1.37m to=1.42m
 
 * Times from the enable edge. Each is that of the last sample on the wrong
 * side, so it is early by at most one step (50 ns).
-let outside = abs(v(vref) - vref_final) gt 0.005 * vref_final
+let outside = abs(v(vref) - vref_end) gt 0.005 * vref_end
 let settle_ms = (vecmax(time * outside) - 20e-6) * 1e3
 let ok_ms = (vecmax(time * (v(xgrove.ok) lt half)) - 20e-6) * 1e3
 let release_ms = (vecmax(time * (v(xgrove.fast) gt half)) - 20e-6) * 1e3
+
+* amplifier tail current and largest output once ok has first risen
+meas tran ok_first when v(xgrove.ok)=half rise=1
+meas tran tail_first find @n.xgrove.xea.xmnt.nsg13_lv_nmos[ids] when v(xgrove.ok)=half rise=1
+meas tran vref_top max v(vref) from=$&ok_first to=1.42m
+let tail_ua = tail_first * 1e6
 echo "settle_ms = $&settle_ms"
 echo "ok_ms = $&ok_ms"
 echo "release_ms = $&release_ms"
+echo "tail_ua = $&tail_ua"
+echo "vref_peak_v = $&vref_top"
+echo "vref_final_v = $&vref_end"
+echo "supply_ua = $&supply_ua"
 .endc
 .end

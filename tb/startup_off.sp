@@ -16,7 +16,7 @@ venable en 0 {vdd}
 vgate vg 0 {vdd-0.6}
 isense vdd sense 260n
 
-xstartup vdd 0 en vg sense ok grove_startup
+xstartup vdd 0 en vg sense ok okb grove_startup
 
 .nodeset v(ok)={vdd} v(xstartup.okb)=0 v(xstartup.cmp)={vdd} v(xstartup.col)={vdd-0.5} v(sense)=0.6
 

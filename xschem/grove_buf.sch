@@ -127,3 +127,21 @@ C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=C6 model=cparasitic C=10f spicepref
 C {lab_pin.sym} 3200 -30 0 1 {name=l71 lab=inp}
 C {lab_pin.sym} 3200 30 0 1 {name=l72 lab=vss}
 T {wire load} 3240 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -480 0 0 {name=MEP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -510 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 1180 -480 0 0 {name=l74 lab=en_n}
+C {lab_pin.sym} 1220 -450 0 1 {name=l75 lab=en}
+C {lab_pin.sym} 1220 -480 0 1 {name=l76 lab=vdd}
+T {enable inverter} 1290 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -480 0 0 {name=MEN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -510 0 1 {name=l77 lab=en}
+C {lab_pin.sym} 1480 -480 0 0 {name=l78 lab=en_n}
+C {lab_pin.sym} 1520 -450 0 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1520 -480 0 1 {name=l80 lab=vss}
+T {enable inverter} 1590 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -480 0 0 {name=MDP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -510 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 1780 -480 0 0 {name=l82 lab=en}
+C {lab_pin.sym} 1820 -450 0 1 {name=l83 lab=drive}
+C {lab_pin.sym} 1820 -480 0 1 {name=l84 lab=vdd}
+T {holds MO off while disabled, so the output does not rail on enable} 1890 -500 0 0 0.2 0.2 {}

@@ -29,6 +29,7 @@ C {opin.sym} -200 630 0 0 {name=p22 lab=t12}
 C {opin.sym} -200 660 0 0 {name=p23 lab=t13}
 C {opin.sym} -200 690 0 0 {name=p24 lab=t14}
 C {opin.sym} -200 720 0 0 {name=p25 lab=t15}
+C {ipin.sym} -200 750 0 0 {name=p26 lab=fast}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=SW l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l1 lab=vdds}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=en_n}
@@ -233,3 +234,9 @@ C {sg13g2_pr/cap_cpara.sym} 0 1740 0 0 {name=WT8 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 0 1710 0 1 {name=l117 lab=t15}
 C {lab_pin.sym} 0 1770 0 1 {name=l118 lab=vss}
 T {R3 array top} 40 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1740 0 0 {name=MBY l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1710 0 1 {name=l119 lab=vg}
+C {lab_pin.sym} 280 1740 0 0 {name=l120 lab=fast}
+C {lab_pin.sym} 320 1770 0 1 {name=l121 lab=vgf}
+C {lab_pin.sym} 320 1740 0 1 {name=l122 lab=vss}
+T {bypass of RF while fast, bias follows vg at start; NMOS since vg sits 0.5 V above vss} 340 1780 0 0 0.15 0.15 {}

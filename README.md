@@ -59,17 +59,17 @@ make test
 
 | Cell | Source | Ports |
 |---|---|---|
-| grove_core | xschem/grove_core.sch | vdd vss en_n vg va vb iamp ibuf sense t0 .. t15 |
+| grove_core | xschem/grove_core.sch | vdd vss en_n vg va vb iamp ibuf sense t0 .. t15 fast |
 | grove_ea | xschem/grove_ea.sch | vdd vss en_n inp inn out ibias p1 p1b p2 p2b |
 | grove_clkgen | xschem/grove_clkgen.sch | vdd vss en clk p1 p1b p2 p2b clko en_n |
-| grove_startup | xschem/grove_startup.sch | vdd vss en vg sense ok |
+| grove_startup | xschem/grove_startup.sch | vdd vss en vg sense ok okb |
 | grove_tapsel | xschem/grove_tapsel.sch | vdd vss t0 .. t15 trim0 trim1 trim2 trim3 out |
 | grove_filter | xschem/grove_filter.sch | vdd vss in out fast |
 | grove_buf | xschem/grove_buf.sch | vdd vss en_n inp inn out ibias |
 | grove_seq | rtl/grove_seq.sv | clk en ok fast vdd vss |
 | grove | spice/grove.spice | vdd vss en clk trim0 trim1 trim2 trim3 vref |
 
-The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.25 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. The sequencer is mapped to the kit's standard cells by `flow/grove_seq.tcl` (run by `yosys -c`) and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
+The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.25 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. grove_core takes fast, which bypasses that rhigh during a start so that the biases follow vg (doc/notes/grove_core-bias-bypass.md). grove_startup gives okb as well as ok, and okb drives the buffer's en_n, so the output is held at vss until the reference has started (doc/notes/grove_buf-start.md). The sequencer is mapped to the kit's standard cells by `flow/grove_seq.tcl` (run by `yosys -c`) and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
 
 Trim code 8 (trim3 high) is the untrimmed mid code. The trim spans -3.2 % to +2.8 % of 0.6 V in 0.4 % steps.
 
