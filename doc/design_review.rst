@@ -18,13 +18,13 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Q1 is 24 and Q2 192 separate npn13G2 instances, trim of 0.4 % steps from -3.2 % to +2.8 %.
      - spread (main, 30 samples); dvbe_sigma (core, 30 samples)
-     - spread open: 0.470 % sigma/mean over 29 of 30 samples at tt (sample 2 has no operating point); dvbe_sigma 0.589 mV over the same 29 samples (limit 0.63 mV), open
+     - spread met: 0.470 % sigma/mean over 30 samples at tt (limit 0.833 %); dvbe_sigma met: 0.594 mV over 30 samples (limit 0.63 mV)
    * - R2
      - A 5 mV amplifier offset puts a 7 to 10 % triangle on every current gated by vg, and the buffer's sink current carries it to vref as about 1 mV.
      - serious
      - iamp and ibuf come from PMOS copies whose gate sees vg through 4.9 Mohm of rhigh and 15 pF (a 2 kHz pole).
      - ripple (main, 30 samples, three corners)
-     - ripple open: 0.66 to 11.4 uV over 29 samples at tt (limit 100 uV), no figure at slow_cold and fast_hot
+     - ripple open: 0.79 to 14.6 uV over 30 samples at tt (limit 100 uV), no figure at slow_cold and fast_hot
    * - R3
      - At slow_cold the minimum-length tap and bypass gates are off, the ladder's slow mode is 350 to 460 us, and 160 us of bypass leaves 5 to 33 % of the step.
      - serious
@@ -72,7 +72,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - en_n comes from an inverter in grove_clkgen, and grove_seq resets asynchronously on en and ok and releases through a two-flop synchroniser.
      - settle_enable (enable)
-     - settle_enable not run in CI
+     - settle_enable met at tt (0.330 ms) by signoff sim on signoff/grove_start.toml, not in CI
    * - R11
      - With 10 pF at vg the core loop crosses over near 120 kHz.
      - minor
@@ -84,7 +84,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - minor
      - main starts from the operating point with the sequencer done and the filter charged to the chopped mean, and records 30 periods.
      - the CPU time of each bench in the README
-     - main 280 s a sample with breakpoints at every clock edge, tc 85 s, trim 47 s and noise 8 s at tt; a failed run at a corner stops after 100 to 265 s; startup and enable are too long for CI
+     - main 280 s a sample with breakpoints at every clock edge, tc 85 s, trim 47 s and noise 8 s at tt; a failed run at a corner stops after 100 to 265 s; startup and enable took 80 to 88 minutes of CPU a run on a loaded machine and run from signoff/grove_start.toml, outside CI
    * - P1
      - The output cascode cannot hold its source above va when warm: va falls to about 0.46 V at 85 C while the top of R3 must reach 0.617 V.
      - serious

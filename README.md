@@ -19,25 +19,39 @@ All figures come from the schematic netlists (no layout is drawn yet) and from `
 | Row | Limit | Figure | Corner | From | Run | Status |
 |---|---|---|---|---|---|---|
 | vref_typ | 0.597 to 0.603 V | 0.5995 V | tt | schematic | main | met |
-| idd | 12 uA at most | 7.98 uA | tt | schematic | main | met |
+| idd | 12 uA at most | 7.92 uA | tt | schematic | main | met |
 | vref | 0.585 to 0.615 V | 0.5995 V at tt, no figure at slow_cold and fast_hot (operating point fails) | every | schematic | main | open |
-| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.470 % over 29 of 30 samples (sample 2 has no operating point) | tt, 30 samples | schematic | main | open |
-| ripple | 100 uV peak | 1.39 uV at the nominal tt run, 0.66 to 11.4 uV over 29 samples at tt, no figure at slow_cold and fast_hot | every, 30 samples | schematic | main | open |
-| tc | 50 ppm/C | 31.7 (tt), 5.4 (slow_cold), 84.9 (fast_hot) | every, trimmed at 27 C | schematic | tc | missed at fast_hot |
+| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.470 % over 30 samples | tt, 30 samples | schematic | main | met |
+| ripple | 100 uV peak | 1.39 uV at the nominal tt run, 0.79 to 14.6 uV over 30 samples at tt, no figure at slow_cold and fast_hot | every, 30 samples | schematic | main | open |
+| tc | 50 ppm/C | 38.6 (tt), 5.3 (slow_cold), 109.3 (fast_hot) | every, trimmed at 27 C | schematic | tc | missed at fast_hot |
 | noise | 40 uVrms | 29.5 uVrms at tt, no figure at slow_cold and fast_hot | every | schematic, .noise estimate | noise | open |
 | psrr | 40 dB at 1 kHz | 60.9 dB at tt | every | schematic | psrr | open |
 | pm_core | 50 deg | 78.8 deg at tt (crossover 39.6 kHz) | every | schematic | stab_core | open |
 | pm_buf | 50 deg | 65.5 deg at tt (crossover 241 kHz) | every | schematic | stab_buf | open |
-| settle, settle_enable | 1 ms | not run in CI, and no start from a supply ramp shown yet | every | schematic | startup, enable | open |
+| settle | 1 ms | 0.366 ms (tt), 0.468 ms (slow_cold), fast_hot ran out of its 90 minutes | every | schematic | startup (signoff/grove_start.toml, not in CI) | open |
+| settle_enable | 1 ms | 0.330 ms (tt), slow_cold and fast_hot not run | every | schematic | enable (signoff/grove_start.toml, not in CI) | open |
+| startup_final, enable_final (project) | 0.585 to 0.615 V | 0.5993 V (tt) and 0.6036 V (slow_cold) after a ramp, 0.5993 V (tt) after enable | every | schematic | startup, enable | open at the corners not run |
 | model, logic_* | | not built | | | | open |
 | trim range and steps (project) | -3.4 to -3.0 %, 2.6 to 3.0 %, steps 0.3 to 0.5 %, none out of order | -3.36 %, +2.94 %, 0.419 to 0.420 % (tt); -3.35 %, +2.93 %, 0.418 to 0.419 % (slow_cold); -3.36 %, +2.94 %, 0.419 to 0.422 % (fast_hot) | every | schematic | trim | met |
-| dvbe_sigma (project) | 0.63 mV | 0.589 mV over 29 of 30 samples (sample 2 has no operating point) | tt, 30 samples | schematic | core | open |
-| startup_leak (project) | 0.3 nA | 0.002 (tt), 0.020 (slow_cold), 3.1 nA (fast_hot) | every | schematic | startup_off | missed |
+| dvbe_sigma (project) | 0.63 mV | 0.594 mV over 30 samples | tt, 30 samples | schematic | core | met |
+| startup_leak (project) | 0.3 nA | 0.0012 (tt), 0.0011 (slow_cold), 0.0031 nA (fast_hot) | every | schematic | startup_off | met |
 | fast_* and core_crossover (project) | 0.1 V, 50 kHz | 0.1 uV of fast on every static bench and 39.6 kHz at tt | every | schematic | noise, psrr, stab_core, stab_buf | open at the corners |
 
 The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. With that flicker left in, the tt figure is 69.7 uVrms. The bench prints its largest contributors: the core mirror devices B and O (17.1 and 11.0 uVrms), the filter's second resistor (7.8 uVrms) and R1 (6.8 uVrms).
 
-The start-up is not sound yet. In tb/startup.sp the start-up's comparator node floats during the supply ramp, so ok rises while the core is still off. The kick then comes only when the node decays, about 104 us into the run at tt and not within 400 us at slow_cold (doc/notes/startup-power-up-ok.md). The revised grove_startup of the plan (a defined comparator node, hysteresis as a fraction of the threshold, a current-limited pull-down on vg) is not built yet.
+The reference starts from a 10 us supply ramp and from enable with one kick of the start-up, with the clock running (tb/startup.sp and tb/enable.sp, `signoff sim signoff/grove_start.toml startup --corner CORNER`). These two benches record 1.4 ms each and took 80 to 88 minutes of CPU a run on a loaded machine (about 55 minutes alone), so they sit in their own configuration, `signoff/grove_start.toml`, which includes `signoff/grove.toml` and is not run in CI. Their figures:
+
+| Figure | startup, tt | startup, slow_cold | enable, tt |
+|---|---|---|---|
+| ok rises | 37.4 us | 51.6 us | 2.0 us after enable |
+| amplifier tail current when ok rises | 0.95 uA | 0.92 uA | 1.40 uA |
+| filter bypass released | 0.523 ms | 0.538 ms | 0.488 ms after enable |
+| settle (within 0.5 % of final) | 0.366 ms | 0.468 ms | 0.330 ms after enable |
+| final vref | 0.5993 V | 0.6036 V | 0.5993 V |
+| largest vref after ok rises | 0.961 V | 0.911 V | 0.941 V |
+| supply current at the end | 7.84 uA | 6.91 uA | 7.84 uA |
+
+The fast_hot start did not finish within its 90 minutes, and enable was not run at slow_cold or fast_hot. The largest vref is a single excursion of about 15 us just after ok rises, while the tap is still below the buffer's input range (doc/notes/grove_buf-start.md); it is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -87,8 +101,9 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 | stab_buf | the same at the buffer's feedback input, 10 pF load | pm_deg, fc_khz | 9 s |
 | trim | all 16 codes, each solved at 27 C and carried to the corner's temperature by a sweep | trim_low_pct, trim_high_pct, step_min_pct, step_max_pct, out_of_order | 47 s |
 | core | operating point, 30 samples for the bipolar matching | dvbe_mv, vb_minus_va_mv | 5 s |
+| tests/tools/ripple.test | the ripple measurement (tb/inc/ripple.inc) on signals with a known answer, a missing node and a short run | | under 1 s, in `make check-tools` |
 | startup_off | grove_startup alone, released, vg held | vg_leak_na | under 1 s |
-| startup, enable | 1.4 ms from a supply ramp or an enable edge (not in the sign-off yet) | settle_ms, ok_ms, release_ms | enable 59 min (doc/notes/startup-timestep.md) |
+| startup, enable | 1.4 ms from a supply ramp or an enable edge, clock running, in signoff/grove_start.toml (not in CI) | settle_ms, ok_ms, release_ms, tail_ua, vref_peak_v, vref_final_v, supply_ua | 80 and 87 min on a loaded machine, about 55 min alone (doc/notes/startup-timestep.md) |
 
 Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. The times are the user CPU time of one `signoff sim` run at tt, one ngspice thread a run. At slow_cold and fast_hot the operating point of every bench except tc and trim still fails, and such a run stops after 100 to 265 s of CPU (main 104 s, noise 191 and 264 s).
 
