@@ -72,7 +72,7 @@ The machine load rose from about 5 to about 10 during this work, which made ever
 | main, hand run with `rusage` | 263 s, 58052 iterations (load about 5) | 181 s, 33805 iterations (load about 10) |
 | main, `signoff sim` | 259 s (load about 5) | 168 s a run, tt and samples 1 to 3 in 674 s (load about 10) |
 | startup, `signoff sim` | 77 min (load about 10) | 71 min (load about 10) |
-| enable | not run (59 min in startup-timestep.md, on an earlier circuit) | not run to the end |
+| enable, first 100 us only | 657 s (load about 10) | 561 s (load about 10) |
 
 At the load of the first run, main would take about 140 s, judging from the iteration count. startup gains only 7 %, because the dense comb sets almost all its steps and was kept.
 
@@ -89,7 +89,9 @@ At the load of the first run, main would take about 140 s, judging from the iter
 | startup vref_final_v | 0.599301 | 0.599301 |
 | startup supply_ua | 7.84421 | 7.8442 |
 
-Mismatch samples 1, 2 and 3 at tt (`signoff sim ... --samples 3`) gave the same vref to 1 uV, idd to 0.001 uA and ripple to 0.7 % as the same run of the present deck. At slow_cold and fast_hot the main transient operating point still fails, as before, and the bench now prints "no transient: the operating point failed" for it. ENABLE_SHORT
+Mismatch samples 1, 2 and 3 at tt (`signoff sim ... --samples 3`) gave the same vref to 1 uV, idd to 0.001 uA and ripple to 0.7 % as the same run of the present deck. At slow_cold and fast_hot the main transient operating point still fails, as before, and the bench now prints "no transient: the operating point failed" for it.
+
+The enable deck was run for its first 100 us only, before and after, side by side under load about 10. Both ran clean to 100 us. Before: 657 s, 116452 iterations, 43065 points. After: 561 s, 113861 iterations, 41738 points. About 22000 of those points belong to the 0.2 ns window in the microsecond after enable (4.5 points for each of its 5000 breakpoints), the largest single item in that bench.
 
 ## Not tried, or left open
 
