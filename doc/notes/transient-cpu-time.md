@@ -17,7 +17,7 @@ Matrix load takes 85 % of the CPU time (about 3.7 ms per iteration for 4478 equa
 
 Each half clock period had about 390 accepted points. About 330 of them fell in the 31 ns from 0.5 ns before each edge, and about 50 in the rest of the 2.5 us, where the default step cap of 50 ns (the print step) set the step. The breakpoint comb itself made the short steps. After every breakpoint ngspice cuts the order to one and restarts at a tenth of the shorter neighbouring interval, so each interval of the comb took four or five steps (for example 0.01, 0.02, 0.04 and 0.03 ns for a 0.1 ns interval). The 40 intervals of 0.1 ns and 27 of 1 ns per edge therefore gave about 300 points, whatever the circuit did.
 
-Without any breakpoints, main at tt ran clean in 132 s (28257 iterations, 5.4 per accepted point, one step in six rejected). Mismatch samples 1, 3 and 4 then stopped with a NaN 1.1, 2.0 and 1.8 ns into a clock edge, while the clock input crossed the thresholds of the clock buffers and flip-flops. KLU in place of Sparse 1.3 did not change that (samples 3 and 4 still stopped).
+Without any breakpoints, main at tt ran clean in 132 s (28257 iterations, 5.4 per accepted point, one step in six rejected). Mismatch samples 1, 3 and 4 then stopped with a NaN 1.1, 2.0 and 1.8 ns into a clock edge, while the clock input crossed the thresholds of the clock buffers and flip-flops. KLU in place of Sparse 1.3 did not cure it. Sample 1 then ran clean, but samples 3 and 4 still stopped.
 
 We then split the cost of one half period by stopping the first transient at several times after an edge, with a comb of 0.25 ns from 0.75 to 2.25 ns, a comb of 1 ns from 14 to 31 ns, KLU and a step cap of 250 ns:
 
@@ -43,7 +43,7 @@ Each row was run on the whole main deck at tt with the 0.25 ns comb from 0.5 ns 
 | `xmu=0.45` (damped trapezoidal rule) | | stopped 18.8 ns after an edge in the second run |
 | `method=gear` | 37160 | figures within 1 uV, 0.001 uA and 0.4 % |
 | `itl4=30` | 33629 | no change: the rejections are truncation-error rejections |
-| `chgtol=1e-13`, both runs, comb from 0.75 to 2.25 ns only | 16753 | tap mean of the first run 54 uV low, so vref 57 uV low and ripple 8 % high; mismatch sample 5 stopped at the far phase edge without a comb there |
+| `chgtol=1e-13`, both runs, comb from 0.75 to 2.25 ns only | 16753 | tap mean of the first run 54 uV low, so vref 57 uV low and ripple 8 % high. Mismatch sample 5 stopped at the far phase edge without a comb there |
 | `chgtol=3e-14`, second run only, voltage-switch guard (below) in place of the comb | 19982 | vref within 1 uV, ripple 3 % high |
 | KLU | | about 15 % less CPU per iteration |
 | step cap raised from 50 ns to 250 ns, together with KLU | 33629 against 38731 | figures within 1 uV and 0.2 % |
@@ -91,12 +91,12 @@ At the load of the first run, main would take about 140 s, judging from the iter
 
 Mismatch samples 1, 2 and 3 at tt (`signoff sim ... --samples 3`) gave the same vref to 1 uV, idd to 0.001 uA and ripple to 0.7 % as the same run of the present deck. At slow_cold and fast_hot the main transient operating point still fails, as before, and the bench now prints "no transient: the operating point failed" for it.
 
-The enable deck was run for its first 100 us only, before and after, side by side under load about 10. Both ran clean to 100 us. Before: 657 s, 116452 iterations, 43065 points. After: 561 s, 113861 iterations, 41738 points. About 22000 of those points belong to the 0.2 ns window in the microsecond after enable (4.5 points for each of its 5000 breakpoints), the largest single item in that bench.
+The enable deck was run for its first 100 us only, before and after, side by side under load about 10. Both ran clean to 100 us. Before: 657 s, 116452 iterations, 43065 points. After: 561 s, 113861 iterations, 41738 points. By the count of its breakpoints, about 22000 of those points belong to the 0.2 ns window in the microsecond after enable (4.5 points for each of its 5000 breakpoints), the largest single item in that bench.
 
 ## Not tried, or left open
 
 - main takes about 140 s, not 60 s, and startup about 70 min. What is left is the two switching events of each edge. Every setting that lets the truncation error take longer steps there (trtol, reltol, chgtol, xmu) ended in the NaN at the far phase edge unless a comb held the step, and the comb points cost about as many iterations as they save.
 - The NaN was not traced to its PSP evaluation. With `set ngdebug` the first report is the npn13G2 temperature limiter receiving NaN, then node vdd. A fix there would let the benches drop the combs, which is where most of the remaining time goes.
-- startup and enable need the lean comb, or a guard that holds, once the sequencer has finished (about 0.52 ms at tt), which would roughly halve their time. Switching combs at a time that moves with the corner was not tried.
+- startup and enable need the lean comb, or a guard that holds, once the sequencer has finished (about 0.52 ms at tt, so for more than half of the run). Switching combs at a time that moves with the corner was not tried.
 - The enable bench keeps its 0.2 ns window for the first microsecond after enable (about 5000 breakpoints). A coarser window was not tried.
-- Thirty mismatch samples of the new main deck, and startup and enable at slow_cold and fast_hot, were not run. The voltage-switch guard with more thresholds (every 0.1 V) ran five samples clean in the first transient, but not the whole deck.
+- Thirty mismatch samples of the new main deck, and startup and enable at slow_cold and fast_hot, were not run. The voltage-switch guard with thresholds every 0.1 V on the dead-time inverters (with the rise comb and `chgtol=1e-13`) ran the first transient of five samples clean, and was not run further.
