@@ -36,6 +36,7 @@ cload vref 0 10p
 
 .control
 set num_threads=1
+.include inc/corner_start.inc
 save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.ok)
 
 * We run four periods to find the chopped mean of the core output, then

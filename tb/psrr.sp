@@ -28,6 +28,7 @@ cload vref 0 10p
 
 .control
 set num_threads=1
+.include inc/corner_start.inc
 op
 .include inc/state_check.inc
 

@@ -52,6 +52,7 @@ iinject 0 feedback dc 0 ac 0
 
 .control
 set num_threads=1
+.include inc/corner_start.inc
 op
 .include inc/state_check.inc
 

@@ -49,10 +49,11 @@ vinject gate eaout dc 0 ac 0
 iinject 0 gate dc 0 ac 0
 
 .include inc/nodeset.inc
-.nodeset v(gate)={vdd-0.6} v(eaout)={vdd-0.6}
+.nodeset v(gate)={start_vg} v(eaout)={start_vg}
 
 .control
 set num_threads=1
+.include inc/corner_start.inc
 op
 .include inc/state_check.inc
 

@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 # Turn the last point of an ngspice ASCII raw file into .nodeset lines for
-# the nodes under one instance, each as a logic level (0 or {vdd}).
+# the nodes under one instance, each as a logic level (0 or {vdd}). A node
+# more than 20 mV inside both rails is driven by nothing (the middle of an off
+# transistor stack) and gets no hint: leakage sets it, and at a cold corner it
+# sits far from the level the typical run shows.
 # usage: tclsh tools/raw_nodeset.tcl RAW INSTANCE PREFIX > FILE
 
 proc fail {message} {
@@ -46,6 +49,16 @@ if {$points < 1 || [llength $numbers] != $points * ($count + 1)} {
 }
 set last [lrange $numbers [expr {($points - 1) * ($count + 1) + 1}] end]
 
+set supply ""
+foreach {name kind} $names value $last {
+    if {$name eq "v(vdd)"} {
+        set supply $value
+    }
+}
+if {![string is double -strict $supply]} {
+    fail "$raw has no v(vdd)"
+}
+
 set found {}
 foreach {name kind} $names value $last {
     if {$kind ne "voltage" || ![regexp "^v\\(([string map {. \\.} $instance]\\.\[^)#\]+)\\)\$" $name -> node]} {
@@ -53,6 +66,9 @@ foreach {name kind} $names value $last {
     }
     if {![string is double -strict $value]} {
         fail "$name has no number: $value"
+    }
+    if {$value > 0.02 && $value < $supply - 0.02} {
+        continue
     }
     set level [expr {$value > 0.6 ? "{vdd}" : "0"}]
     lappend found "v($prefix$node)=$level"

@@ -72,18 +72,23 @@ C {lab_pin.sym} -20 420 0 0 {name=l26 lab=vcas}
 C {lab_pin.sym} 20 390 0 1 {name=l27 lab=co}
 C {lab_pin.sym} 20 420 0 1 {name=l28 lab=vdd}
 T {same, so all three drains match} 40 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 300 420 0 0 {name=Q1[23:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 300 420 0 0 {name=Q1[23:0] model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 320 390 0 1 {name=l29 lab=va}
 C {lab_pin.sym} 280 420 0 0 {name=l30 lab=va}
 C {lab_pin.sym} 320 450 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 420 0 1 {name=l32 lab=vss}
-T {24 separate units for mismatch} 340 460 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 600 420 0 0 {name=Q2[191:0] model=npn13G2 spiceprefix=X Nx=1}
+T {24 separate units for mismatch;
+selft=0: ngspice self-heating
+stalls the op above 60 C} 340 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 600 420 0 0 {name=Q2[191:0] model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 620 390 0 1 {name=l33 lab=nq}
 C {lab_pin.sym} 580 420 0 0 {name=l34 lab=nq}
 C {lab_pin.sym} 620 450 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 620 420 0 1 {name=l36 lab=vss}
-T {192 units, ratio 8} 640 460 0 0 0.15 0.15 {}
+T {192 units, ratio 8; selft=0
+as Q1 (under 0.02 % at these currents)} 640 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 420 0 0 {name=R1 w=0.5u l=230u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 390 0 1 {name=l37 lab=vb}
 C {lab_pin.sym} 900 450 0 1 {name=l38 lab=nq}

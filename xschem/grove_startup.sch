@@ -75,8 +75,10 @@ sense is a quarter
 of a branch} 215 50 0 0 0.15 0.15 {}
 N 200 -30 200 -100 {}
 N 200 30 200 560 {}
-C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
-T {replica diode} 510 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+T {replica diode; selft=0 as
+the core bipolars} 510 70 0 0 0.15 0.15 {}
 N 500 -30 500 -100 {}
 N 460 0 440 0 {}
 N 440 0 440 -100 {}
@@ -84,9 +86,10 @@ N 500 30 500 560 {}
 N 500 0 520 0 {}
 N 520 0 520 60 {}
 N 520 60 500 60 {}
-C {sg13g2_pr/npn13G2.sym} 680 0 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 680 0 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 T {copies the
-diode current} 710 70 0 0 0.15 0.15 {}
+diode current; selft=0} 710 70 0 0 0.15 0.15 {}
 N 660 0 640 0 {}
 N 640 0 640 -100 {}
 N 700 30 700 560 {}

@@ -12,4 +12,4 @@ main.sp left the operating-point search at ngspice's defaults: direct Newton wit
 
 main.sp uses the same bounded ladder as the static benches (`gminsteps=10 srcsteps=10`, the older SPICE3 stepping) and stops with an error when the first window gives no chopped mean. A failed fast_hot run now ends in 104 s of CPU (the same command after the change). At tt, where direct Newton converges, nothing changes: vref 0.59954 V and 7.98 uA.
 
-The cause of the failure itself, Newton diverging at slow_cold and fast_hot, is still open (see operating-point-convergence.md and the kit notes).
+At fast_hot the divergence came from the npn13G2 self-heating, now switched off. The slow_cold cause is still open, and main has not been run since (see corner-operating-point.md).
