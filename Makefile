@@ -64,12 +64,12 @@ build/state/.spiceinit:
 
 build/state/seq_done.inc: tb/state/seq_done.sp build/grove_seq.spice tools/raw_nodeset.tcl build/state/.spiceinit
 	cd build/state && ngspice -b ../../tb/state/seq_done.sp > seq_done.log 2>&1
-	tclsh tools/raw_nodeset.tcl build/state/seq_done.raw xseq xgrove. > $@.tmp
+	tclsh tools/raw_nodeset.tcl build/state/seq_done.raw xseq xgrove. hint > $@.tmp
 	mv $@.tmp $@
 
 build/state/clkgen_low.inc: tb/state/clkgen_low.sp build/xschem/grove_clkgen.spice tools/raw_nodeset.tcl build/state/.spiceinit
 	cd build/state && ngspice -b ../../tb/state/clkgen_low.sp > clkgen_low.log 2>&1
-	tclsh tools/raw_nodeset.tcl build/state/clkgen_low.raw xclkgen xgrove. > $@.tmp
+	tclsh tools/raw_nodeset.tcl build/state/clkgen_low.raw xclkgen xgrove. skip > $@.tmp
 	mv $@.tmp $@
 
 # Layout: rppd units from the kit's PCells, then the Magic script

@@ -2,19 +2,20 @@
 # Turn the last point of an ngspice ASCII raw file into .nodeset lines for
 # the nodes under one instance, each as a logic level (0 or {vdd}). A node
 # more than 20 mV inside both rails is driven by nothing (the middle of an off
-# transistor stack) and gets no hint: leakage sets it, and at a cold corner it
-# sits far from the level the typical run shows.
-# usage: tclsh tools/raw_nodeset.tcl RAW INSTANCE PREFIX > FILE
+# transistor stack), so leakage sets it. With INNER set to skip it gets no
+# hint, because at a cold corner it can sit far from the level the typical run
+# shows; with hint it gets its nearest level like the others.
+# usage: tclsh tools/raw_nodeset.tcl RAW INSTANCE PREFIX hint|skip > FILE
 
 proc fail {message} {
     puts stderr "raw_nodeset: $message"
     exit 1
 }
 
-if {[llength $argv] != 3} {
-    fail "usage: raw_nodeset.tcl RAW INSTANCE PREFIX"
+if {[llength $argv] != 4 || [lindex $argv 3] ni {hint skip}} {
+    fail "usage: raw_nodeset.tcl RAW INSTANCE PREFIX hint|skip"
 }
-lassign $argv raw instance prefix
+lassign $argv raw instance prefix inner
 if {[catch {open $raw} channel]} {
     fail "can't read $raw"
 }
@@ -67,7 +68,7 @@ foreach {name kind} $names value $last {
     if {![string is double -strict $value]} {
         fail "$name has no number: $value"
     }
-    if {$value > 0.02 && $value < $supply - 0.02} {
+    if {$inner eq "skip" && $value > 0.02 && $value < $supply - 0.02} {
         continue
     }
     set level [expr {$value > 0.6 ? "{vdd}" : "0"}]
