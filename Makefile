@@ -6,6 +6,7 @@ $(error PDK_ROOT must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
+comma := ,
 
 LEAVES := grove_core grove_ea grove_clkgen grove_startup grove_tapsel grove_filter grove_buf
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -50,10 +51,21 @@ signoff: all
 test: all check-tools
 	signoff run signoff/grove.toml
 
+# Crossings of the specification's ranges, run by hand; the table goes into the README
+
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := core noise psrr stab_core stab_buf trim startup_off clkgen seq tapsel filter buf
+
+crossings: all
+	signoff sim signoff/grove_crossings.toml $(CROSSING_BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSING_CORNERS)) \
+	  --samples 0 -j 2 --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; \
+	cat build/crossings.log; \
+	tclsh tools/crossings_table.tcl build/signoff/crossings/spec/values.csv README.md $(CROSSING_CORNERS) && exit $$status
+
 clean:
 	rm -rf build
 
-.PHONY: all check-tools signoff test clean
+.PHONY: all check-tools signoff test clean crossings
 
 # Operating-point hints for the logic: the full chip only converges with every
 # flip-flop and clock-driver node given a level

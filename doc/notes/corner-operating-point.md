@@ -29,7 +29,7 @@ No one set of typical hints works at all corners. We scanned va and vb from 0.46
 
 ## What the benches do now
 
-- `tools/raw_nodeset.tcl` no longer hints a node that sits more than 20 mV inside both rails in its typical run. Such a node is driven by nothing, and leakage sets its voltage. This drops `ph1_s` and 38 sequencer nodes, and leaves the latch and gate outputs.
+- `tools/raw_nodeset.tcl` no longer hints a clock-generator node that sits more than 20 mV inside both rails in its typical run. Such a node is driven by nothing, and leakage sets its voltage. This drops `ph1_s` and leaves the gate outputs. The sequencer's 38 nodes of the same kind keep their nearest-rail hints: without them main's transient operating point at tt fails (gmin and source stepping, then the transient op, from the deck of `signoff sim signoff/grove.toml main --corner tt`), and with them it converges at all three corners.
 - The analog hints in `tb/inc/nodeset.inc` are parameters (`start_va` and so on) with the same typical values as before.
 - `tb/inc/corner_start.inc` runs before the `op` of core, noise, psrr, stab_core and stab_buf. Below 27 C it sweeps `dc temp` from 27 C to the bench temperature, sets each `start_` parameter to the sweep's last point with `alterparam`, and rebuilds the circuit with `reset`. The bench's own `op` then converges by plain Newton, without gmin stepping, source stepping or a transient fallback. At 27 C and above the include does nothing.
 
@@ -58,5 +58,5 @@ The core bench's 30 samples (`signoff sim signoff/grove.toml core --corner tt,sl
 
 ## Not run
 
-- main, tc, trim, startup, enable and startup_dc were not run with these changes. main and tc include `nodeset.inc` but not `corner_start.inc`, and their slow_cold and fast_hot operating points are untested.
+- main includes `corner_start.inc` too and reaches all three corners (`signoff sim signoff/grove.toml main --corner tt,slow_cold,fast_hot --samples 0`: vref 0.59954, 0.60291 and 0.59242 V). tc starts at 27 C at every corner and needs no corner start. startup, enable and startup_dc were not run with these changes.
 - The `dc temp` sweep doubles as the corner start only while the 27 C point of each corner converges from the typical hints. It does at the three corners of the lock. A crossing such as fast and cold has not been tried.

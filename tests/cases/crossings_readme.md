@@ -1,0 +1,9 @@
+# Title
+
+Text before.
+
+<!-- crossings begin -->
+| old table |
+<!-- crossings end -->
+
+Text after.
