@@ -1,4 +1,4 @@
-* GROVE core: diode voltages of the core at the operating point, switches held in one phase
+* GROVE core: diode voltages and mirror headroom at the operating point, switches held in one phase
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -39,6 +39,33 @@ let tap8 = v(xgrove.t8)
 echo "dvbe_mv = $&dvbe"
 echo "vb_minus_va_mv = $&offset"
 echo "tap8_v = $&tap8"
+
+* headroom: drain-source voltage over the device's own saturation voltage, mV
+* A device without operating-point values keeps the 1e6 start value, which stops the run.
+let core_margins = vector(6) * 0 + 1e6
+let core_margins[0] = (@n.xgrove.xcore.xma.nsg13_lv_pmos[vds] - @n.xgrove.xcore.xma.nsg13_lv_pmos[vdss]) * 1e3
+let core_margins[1] = (@n.xgrove.xcore.xmb.nsg13_lv_pmos[vds] - @n.xgrove.xcore.xmb.nsg13_lv_pmos[vdss]) * 1e3
+let core_margins[2] = (@n.xgrove.xcore.xmo.nsg13_lv_pmos[vds] - @n.xgrove.xcore.xmo.nsg13_lv_pmos[vdss]) * 1e3
+let core_margins[3] = (@n.xgrove.xcore.xca.nsg13_lv_pmos[vds] - @n.xgrove.xcore.xca.nsg13_lv_pmos[vdss]) * 1e3
+let core_margins[4] = (@n.xgrove.xcore.xcb.nsg13_lv_pmos[vds] - @n.xgrove.xcore.xcb.nsg13_lv_pmos[vdss]) * 1e3
+let core_margins[5] = (@n.xgrove.xcore.xco.nsg13_lv_pmos[vds] - @n.xgrove.xcore.xco.nsg13_lv_pmos[vdss]) * 1e3
+let ea_margins = vector(7) * 0 + 1e6
+let ea_margins[0] = (@n.xgrove.xea.xmp1.nsg13_lv_pmos[vds] - @n.xgrove.xea.xmp1.nsg13_lv_pmos[vdss]) * 1e3
+let ea_margins[1] = (@n.xgrove.xea.xmp2.nsg13_lv_pmos[vds] - @n.xgrove.xea.xmp2.nsg13_lv_pmos[vdss]) * 1e3
+let ea_margins[2] = (@n.xgrove.xea.xmc1.nsg13_lv_pmos[vds] - @n.xgrove.xea.xmc1.nsg13_lv_pmos[vdss]) * 1e3
+let ea_margins[3] = (@n.xgrove.xea.xmc2.nsg13_lv_pmos[vds] - @n.xgrove.xea.xmc2.nsg13_lv_pmos[vdss]) * 1e3
+let ea_margins[4] = (@n.xgrove.xea.xml1.nsg13_lv_nmos[vds] - @n.xgrove.xea.xml1.nsg13_lv_nmos[vdss]) * 1e3
+let ea_margins[5] = (@n.xgrove.xea.xml2.nsg13_lv_nmos[vds] - @n.xgrove.xea.xml2.nsg13_lv_nmos[vdss]) * 1e3
+let ea_margins[6] = (@n.xgrove.xea.xml1c.nsg13_lv_nmos[vds] - @n.xgrove.xea.xml1c.nsg13_lv_nmos[vdss]) * 1e3
+if vecmax(core_margins) > 1e5 or vecmax(ea_margins) > 1e5
+  echo "no operating-point values for a headroom device"
+  quit 1
+end
+print core_margins ea_margins
+let core_margin = vecmin(core_margins)
+let ea_margin = vecmin(ea_margins)
+echo "core_margin_mv = $&core_margin"
+echo "ea_margin_mv = $&ea_margin"
 
 .endc
 .end

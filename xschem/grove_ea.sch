@@ -21,44 +21,36 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
 T {bias diode, 0.25 uA} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MNT l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MNT l=4u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 280 200 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 320 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l8 lab=vss}
-T {tail, four times the diode} 340 240 0 0 0.15 0.15 {}
+T {tail, eight times the diode: gm against the vg gate current} 340 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MNP l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l9 lab=pcas}
+C {lab_pin.sym} 620 170 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} 580 200 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 620 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l12 lab=vss}
-T {PMOS bias branch sink} 640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sink for MPB} 640 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MPB l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l13 lab=pbias}
 C {lab_pin.sym} 880 200 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 920 170 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 920 200 0 1 {name=l16 lab=vdd}
-T {PMOS bias diode} 940 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1200 200 0 0 {name=RP w=0.5u l=220u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 170 0 1 {name=l17 lab=pbias}
-C {lab_pin.sym} 1200 230 0 1 {name=l18 lab=pcas}
-T {0.15 V below pbias for the cascodes} 1240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPN l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS bias diode, copy of MP1} 940 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=MPN l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 230 0 1 {name=l19 lab=ncas}
 C {lab_pin.sym} 1480 200 0 0 {name=l20 lab=pbias}
 C {lab_pin.sym} 1520 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1520 200 0 1 {name=l22 lab=vdd}
 T {NMOS cascode bias source} 1540 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 420 0 0 {name=RN w=0.5u l=150u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 390 0 1 {name=l23 lab=ncas}
-C {lab_pin.sym} 0 450 0 1 {name=l24 lab=nn}
-T {load Vds about 0.15 V} 40 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 420 0 0 {name=MNN l=60u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 390 0 1 {name=l25 lab=nn}
-C {lab_pin.sym} 280 420 0 0 {name=l26 lab=nn}
-C {lab_pin.sym} 320 450 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 320 390 0 1 {name=l25 lab=ncas}
+C {lab_pin.sym} 280 420 0 0 {name=l26 lab=ncas}
+C {lab_pin.sym} 320 450 0 1 {name=l27 lab=nn}
 C {lab_pin.sym} 320 420 0 1 {name=l28 lab=vss}
-T {replica of the load} 340 460 0 0 0.15 0.15 {}
+T {three load units in series: ML1 about 100 mV above Vdsat} 340 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 1 {name=l29 lab=en}
 C {lab_pin.sym} 580 420 0 0 {name=l30 lab=en_n}
@@ -143,18 +135,18 @@ C {lab_pin.sym} 880 860 0 0 {name=l82 lab=g2}
 C {lab_pin.sym} 920 890 0 1 {name=l83 lab=tail}
 C {lab_pin.sym} 920 860 0 1 {name=l84 lab=vss}
 T {matched pair} 940 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 860 0 0 {name=MP1 l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 860 0 0 {name=MP1 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 890 0 1 {name=l85 lab=a1}
 C {lab_pin.sym} 1180 860 0 0 {name=l86 lab=pbias}
 C {lab_pin.sym} 1220 830 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1220 860 0 1 {name=l88 lab=vdd}
-T {0.75 uA, noise chopped} 1240 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 860 0 0 {name=MP2 l=4u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half the tail plus the fold, long for the bias copies} 1240 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 860 0 0 {name=MP2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 890 0 1 {name=l89 lab=a2}
 C {lab_pin.sym} 1480 860 0 0 {name=l90 lab=pbias}
 C {lab_pin.sym} 1520 830 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 1520 860 0 1 {name=l92 lab=vdd}
-T {0.75 uA, noise chopped} 1540 900 0 0 0.15 0.15 {}
+T {matched to MP1} 1540 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1080 0 0 {name=O1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1050 0 1 {name=l93 lab=a1}
 C {lab_pin.sym} -20 1080 0 0 {name=l94 lab=p1}
@@ -203,30 +195,24 @@ C {lab_pin.sym} 280 1300 0 0 {name=l122 lab=p2b}
 C {lab_pin.sym} 320 1270 0 1 {name=l123 lab=f1}
 C {lab_pin.sym} 320 1300 0 1 {name=l124 lab=vdd}
 T {output chopper} 340 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=MC1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=MC1 l=10u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1330 0 1 {name=l125 lab=out}
 C {lab_pin.sym} 580 1300 0 0 {name=l126 lab=pcas}
 C {lab_pin.sym} 620 1270 0 1 {name=l127 lab=f1}
-C {lab_pin.sym} 620 1300 0 1 {name=l128 lab=vdd}
-T {folding cascode} 640 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MC2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1300 0 1 {name=l128 lab=f1}
+T {folding cascode, L as MP1, well on source} 640 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=MC2 l=10u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1330 0 1 {name=l129 lab=nd}
 C {lab_pin.sym} 880 1300 0 0 {name=l130 lab=pcas}
 C {lab_pin.sym} 920 1270 0 1 {name=l131 lab=f2}
-C {lab_pin.sym} 920 1300 0 1 {name=l132 lab=vdd}
-T {folding cascode} 940 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=ML1C l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1300 0 1 {name=l132 lab=f2}
+T {as MC1} 940 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=ML1C l=20u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1270 0 1 {name=l133 lab=out}
 C {lab_pin.sym} 1180 1300 0 0 {name=l134 lab=ncas}
 C {lab_pin.sym} 1220 1330 0 1 {name=l135 lab=s1}
 C {lab_pin.sym} 1220 1300 0 1 {name=l136 lab=vss}
-T {load cascode} 1240 1340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=ML2C l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1270 0 1 {name=l137 lab=nd}
-C {lab_pin.sym} 1480 1300 0 0 {name=l138 lab=ncas}
-C {lab_pin.sym} 1520 1330 0 1 {name=l139 lab=s2}
-C {lab_pin.sym} 1520 1300 0 1 {name=l140 lab=vss}
-T {load cascode} 1540 1340 0 0 0.15 0.15 {}
+T {load cascode, wide for a low Vgs} 1240 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1520 0 0 {name=ML1 l=60u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1490 0 1 {name=l141 lab=s1}
 C {lab_pin.sym} -20 1520 0 0 {name=l142 lab=nd}
@@ -234,11 +220,11 @@ C {lab_pin.sym} 20 1550 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 20 1520 0 1 {name=l144 lab=vss}
 T {long, flicker is not chopped here} 40 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1520 0 0 {name=ML2 l=60u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1490 0 1 {name=l145 lab=s2}
+C {lab_pin.sym} 320 1490 0 1 {name=l145 lab=nd}
 C {lab_pin.sym} 280 1520 0 0 {name=l146 lab=nd}
 C {lab_pin.sym} 320 1550 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 320 1520 0 1 {name=l148 lab=vss}
-T {matched load} 340 1560 0 0 0.15 0.15 {}
+T {matched load, plain diode: a cascode here cannot saturate at fast_hot} 340 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1520 0 0 {name=WOUT model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 600 1490 0 1 {name=l149 lab=out}
 C {lab_pin.sym} 600 1550 0 1 {name=l150 lab=vss}
@@ -251,3 +237,27 @@ C {sg13g2_pr/cap_cpara.sym} 1200 1520 0 0 {name=WG2 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1200 1490 0 1 {name=l153 lab=g2}
 C {lab_pin.sym} 1200 1550 0 1 {name=l154 lab=vss}
 T {chopper to gate} 1240 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPC l=10u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 1 {name=l155 lab=pcas}
+C {lab_pin.sym} 1180 200 0 0 {name=l156 lab=pcas}
+C {lab_pin.sym} 1220 170 0 1 {name=l157 lab=vdd}
+C {lab_pin.sym} 1220 200 0 1 {name=l158 lab=vdd}
+T {MP1 copy at 2x density: MP 60 to 75 mV above Vdsat} 1240 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1520 0 0 {name=MNQ l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1490 0 1 {name=l159 lab=pcas}
+C {lab_pin.sym} 1480 1520 0 0 {name=l160 lab=ibias}
+C {lab_pin.sym} 1520 1550 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 1520 1520 0 1 {name=l162 lab=vss}
+T {sink for MPC} 1540 1560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=MNN2 l=60u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 390 0 1 {name=l163 lab=nn}
+C {lab_pin.sym} -20 420 0 0 {name=l164 lab=ncas}
+C {lab_pin.sym} 20 450 0 1 {name=l165 lab=nn2}
+C {lab_pin.sym} 20 420 0 1 {name=l166 lab=vss}
+T {second load unit} 40 460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=MNN3 l=60u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 1270 0 1 {name=l167 lab=nn2}
+C {lab_pin.sym} 1480 1300 0 0 {name=l168 lab=ncas}
+C {lab_pin.sym} 1520 1330 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 1520 1300 0 1 {name=l170 lab=vss}
+T {third load unit} 1540 1340 0 0 0.15 0.15 {}

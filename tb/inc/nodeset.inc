@@ -2,8 +2,8 @@
 * The analog hints are parameters so that inc/corner_start.inc can replace
 * them with the values of a temperature sweep at the cold corners.
 .param start_vg={vdd-0.6} start_va=0.56 start_vb=0.56 start_t8=0.6
-.param start_vgf={vdd-0.6} start_vcas=0.4 start_ca={vdd-0.3} start_cb={vdd-0.3} start_co={vdd-0.3}
-.param start_pbias={vdd-0.4} start_pcas={vdd-0.6} start_ncas=0.55 start_nd=0.4 start_tail=0.38
+.param start_vgf={vdd-0.6} start_vcas=0.44 start_ca={vdd-0.3} start_cb={vdd-0.3} start_co={vdd-0.3}
+.param start_pbias={vdd-0.53} start_pcas={vdd-0.6} start_ncas=0.6 start_nd=0.4 start_tail=0.38
 .param start_a1={vdd-0.25} start_a2={vdd-0.25} start_f1={vdd-0.25} start_f2={vdd-0.25}
 .param start_iamp=0.4 start_nb=0.4 start_col={vdd-0.5} start_sense=0.7
 .param start_tap=0.6 start_filt=0.6 start_vref=0.6
