@@ -240,7 +240,7 @@ C {lab_pin.sym} 320 1550 0 1 {name=l123 lab=vcas}
 C {lab_pin.sym} 280 1520 0 0 {name=l124 lab=vcas}
 C {lab_pin.sym} 320 1490 0 1 {name=l125 lab=vdds}
 C {lab_pin.sym} 320 1520 0 1 {name=l126 lab=vdd}
-T {mirror copy at 2.5x density: drains 60 to 120 mV above Vdsat} 340 1560 0 0 0.15 0.15 {}
+T {mirror copy at 2.8x density: drains 60 to 120 mV above Vdsat} 340 1560 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 600 1520 0 0 {name=CG2 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1490 0 1 {name=l127 lab=vg}
 C {lab_pin.sym} 600 1550 0 1 {name=l128 lab=vdd}

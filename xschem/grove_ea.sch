@@ -50,7 +50,7 @@ C {lab_pin.sym} 320 390 0 1 {name=l25 lab=ncas}
 C {lab_pin.sym} 280 420 0 0 {name=l26 lab=ncas}
 C {lab_pin.sym} 320 450 0 1 {name=l27 lab=nn}
 C {lab_pin.sym} 320 420 0 1 {name=l28 lab=vss}
-T {three load units in series: ML1 about 100 mV above Vdsat} 340 460 0 0 0.15 0.15 {}
+T {three load units in series, 2.9x density: ML1 about 100 mV above Vdsat} 340 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 420 0 0 {name=MEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 390 0 1 {name=l29 lab=en}
 C {lab_pin.sym} 580 420 0 0 {name=l30 lab=en_n}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1220 890 0 1 {name=l85 lab=a1}
 C {lab_pin.sym} 1180 860 0 0 {name=l86 lab=pbias}
 C {lab_pin.sym} 1220 830 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 1220 860 0 1 {name=l88 lab=vdd}
-T {half the tail plus the fold, long for the bias copies} 1240 900 0 0 0.15 0.15 {}
+T {half the tail plus the fold, L 10 um like its bias copies} 1240 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 860 0 0 {name=MP2 l=10u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 890 0 1 {name=l89 lab=a2}
 C {lab_pin.sym} 1480 860 0 0 {name=l90 lab=pbias}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 1220 230 0 1 {name=l155 lab=pcas}
 C {lab_pin.sym} 1180 200 0 0 {name=l156 lab=pcas}
 C {lab_pin.sym} 1220 170 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1220 200 0 1 {name=l158 lab=vdd}
-T {MP1 copy at 2x density: MP 60 to 75 mV above Vdsat} 1240 240 0 0 0.15 0.15 {}
+T {MP1 copy at 2.8x density: MP 60 to 75 mV above Vdsat} 1240 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1520 0 0 {name=MNQ l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1490 0 1 {name=l159 lab=pcas}
 C {lab_pin.sym} 1480 1520 0 0 {name=l160 lab=ibias}

@@ -18,7 +18,7 @@ rhigh reads about 39 % high at slow_cold and 35 % low at fast_hot, while the mir
 
 ## Fix
 
-The cascode gate (vcas) is now one Vsg of MCB below vdds. MCB is a copy of the mirror device (L 50 um, W 2.2 um instead of 20 um) connected as a diode and fed by the existing sink MNS, about 0.3 uA. It runs at about 2.5 times the mirror's current density, so its Vsg exceeds the mirror's by roughly (sqrt(2.5) - 1) times the overdrive, and that excess follows the mirror's own saturation voltage over process and temperature.
+The cascode gate (vcas) is now one Vsg of MCB below vdds. MCB is a copy of the mirror device (L 50 um, W 2.2 um instead of 20 um) connected as a diode and fed by the existing sink MNS, about 0.3 uA. It runs at about 2.8 times the mirror's current density, so its Vsg exceeds the mirror's by roughly (sqrt(2.8) - 1) times the overdrive, and that excess follows the mirror's own saturation voltage over process and temperature.
 
 For the excess to reach the mirror drain unchanged, the cascode's Vsg must not carry terms that the bias diode does not share. The cascodes are therefore long (L 10 um, W 20 um, weak inversion) and each has its n-well tied to its own source, which removes the 0.3 V of source-body bias they had before. RCB and MPD are gone.
 

@@ -18,9 +18,9 @@ The diode-side load cascode ML2C could not be fixed by any bias. Its drain is th
 
 ## Fix
 
-- pcas comes from MPC, a copy of the current sources MP1 and MP2 (all L 10 um) connected as a diode and run at about twice their current density by its own sink MNQ. pbias comes from MPB alone, which no longer has a resistor below it.
+- pcas comes from MPC, a copy of the current sources MP1 and MP2 (all L 10 um) connected as a diode and run at about 2.8 times their current density by its own sink MNQ. pbias comes from MPB alone, which no longer has a resistor below it.
 - The current sources are now long (W 10 um, L 10 um, strong inversion), and so are the PMOS cascodes MC1 and MC2 (W 20 um, L 10 um), whose n-wells are tied to their sources for the same reason as in the core.
-- ncas comes from a diode of three load units in series (MNN, MNN2, MNN3, each W 2 um, L 60 um like ML1 and ML2), which carries the MPN current at three times the load's density.
+- ncas comes from a diode of three load units in series (MNN, MNN2, MNN3, each W 2 um, L 60 um like ML1 and ML2), which carries the MPN current at 2.9 times the load's density.
 - ML2C is gone. ML2 is a plain diode at nd, and ML1 keeps its cascode ML1C (W 8 um, L 20 um). ML1 and ML2 now see different drain voltages (about 0.34 and 0.42 V at tt), which the 60 um loads turn into a small constant current error.
 
 From the schematic, `signoff sim signoff/grove.toml core --corner tt,slow_cold,fast_hot --samples 0 -j 2`:
