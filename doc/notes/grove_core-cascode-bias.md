@@ -30,6 +30,6 @@ With the amplifier changes of the same revision (grove_ea-cascode-bias.md, tc-fa
 | slow_cold | 63 mV | 99 mV | 124 mV | 62.9 |
 | fast_hot | 120 mV | 305 mV | 151 mV | 120.4 |
 
-The project row core_headroom holds the smallest of these at 50 mV or more. The spread from 63 to 120 mV comes from the mirror's overdrive (0.205 to 0.265 V) and from the weak-inversion Vsg of the cascodes, which falls faster with temperature than the bias diode's. A narrower MCB raises every corner together, so the fast_hot figure sits a little above the 100 mV aimed at in order to keep slow_cold above 60 mV.
+The project row core_headroom holds the smallest of these at 50 mV or more. The spread from 63 to 120 mV comes from the mirror's overdrive (0.205 to 0.265 V) and from the weak-inversion Vsg of the cascodes, which falls faster with temperature than the bias diode's. A narrower MCB raises every corner together, and so does a different cascode: with cascodes of W 10 um and MCB of W 1.9 um the mirror kept 40 mV at slow_cold and 94 mV at fast_hot. The spread of about 57 mV belongs to the arrangement, so the fast_hot figure sits a little above the 100 mV aimed at in order to keep slow_cold above 60 mV.
 
 The mirror drains now sit 0.27 to 0.39 V below vdd. At slow_cold (1.14 V, va 0.644 V) that leaves 0.22 V across cascode A, which is still 99 mV above its saturation voltage.
