@@ -237,12 +237,12 @@ C {sg13g2_pr/cap_cpara.sym} 1200 1520 0 0 {name=WG2 model=cparasitic C=5f spicep
 C {lab_pin.sym} 1200 1490 0 1 {name=l153 lab=g2}
 C {lab_pin.sym} 1200 1550 0 1 {name=l154 lab=vss}
 T {chopper to gate} 1240 1560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPC l=10u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MPC l=17.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l155 lab=pcas}
 C {lab_pin.sym} 1180 200 0 0 {name=l156 lab=pcas}
 C {lab_pin.sym} 1220 170 0 1 {name=l157 lab=vdd}
 C {lab_pin.sym} 1220 200 0 1 {name=l158 lab=vdd}
-T {MP1 copy at 2.8x density: MP 60 to 75 mV above Vdsat} 1240 240 0 0 0.15 0.15 {}
+T {MP1 copy at 3x density, 21 um2 for matching: MP 80 to 100 mV above Vdsat} 1240 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1520 0 0 {name=MNQ l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1490 0 1 {name=l159 lab=pcas}
 C {lab_pin.sym} 1480 1520 0 0 {name=l160 lab=ibias}

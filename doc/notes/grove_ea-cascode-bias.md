@@ -18,7 +18,7 @@ The diode-side load cascode ML2C could not be fixed by any bias. Its drain is th
 
 ## Fix
 
-- pcas comes from MPC, a copy of the current sources MP1 and MP2 (all L 10 um) connected as a diode and run at about 2.8 times their current density by its own sink MNQ. pbias comes from MPB alone, which no longer has a resistor below it.
+- pcas comes from MPC, a copy of the current sources MP1 and MP2 connected as a diode and run at about three times their current density by its own sink MNQ. MPC is W 1.2 um and L 17.5 um, so that its 21 um2 keep the mismatch small. With 7.5 um2 (W 0.75 um, L 10 um) the current sources kept 66 mV nominally at tt, but only 48 mV in one of the core bench's 30 mismatch samples. pbias comes from MPB alone, which no longer has a resistor below it.
 - The current sources are now long (W 10 um, L 10 um, strong inversion), and so are the PMOS cascodes MC1 and MC2 (W 20 um, L 10 um), whose n-wells are tied to their sources for the same reason as in the core.
 - ncas comes from a diode of three load units in series (MNN, MNN2, MNN3, each W 2 um, L 60 um like ML1 and ML2), which carries the MPN current at 2.9 times the load's density.
 - ML2C is gone. ML2 is a plain diode at nd, and ML1 keeps its cascode ML1C (W 8 um, L 20 um). ML1 and ML2 now see different drain voltages (about 0.34 and 0.42 V at tt), which the 60 um loads turn into a small constant current error.
@@ -27,8 +27,8 @@ From the schematic, `signoff sim signoff/grove.toml core --corner tt,slow_cold,f
 
 | Corner | MP1, MP2 | MC1 | ML1 | ML2 | ML1C | ea_margin_mv |
 |---|---|---|---|---|---|---|
-| tt | 66 mV | 214 mV | 107 mV | 187 mV | 126 mV | 66.1 |
-| slow_cold | 61 mV | 306 mV | 96 mV | 230 mV | 107 mV | 61.1 |
-| fast_hot | 72 mV | 103 mV | 117 mV | 138 mV | 191 mV | 71.6 |
+| tt | 88 mV | 192 mV | 106 mV | 187 mV | 126 mV | 88.1 |
+| slow_cold | 79 mV | 289 mV | 95 mV | 230 mV | 108 mV | 78.5 |
+| fast_hot | 99 mV | 75 mV | 115 mV | 139 mV | 192 mV | 74.7 |
 
 The project row ea_headroom holds the smallest at 50 mV or more. The tail and current sources were also raised in this revision (tc-fast-hot.md), so the currents in these figures are about twice the first amplifier's.

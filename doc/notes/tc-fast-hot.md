@@ -52,7 +52,7 @@ The error is the gate current divided by the input pair's gm, so both were attac
 - With twice the gm the core loop crossed over at 85 kHz at slow_cold, so the MIM at vg grows from 15 to 51 pF (CG to CG4).
 - R1 shrinks from 230 to 227.3 um. This steepens the PTAT term by about 20 ppm/C at every corner and puts slow_cold and fast_hot at about equal and opposite slopes. R3 shrinks by 0.7 % (R3_0 1115 um, taps 4.567 um), so that code 8 stays at 0.600 V.
 
-The cascode biases of the core and the amplifier were revised at the same time (grove_core-cascode-bias.md, grove_ea-cascode-bias.md), and that moved the slow_cold slope from +2 to +14 ppm/C before R1 was changed, because its cascodes no longer sit in triode.
+The cascode biases of the core and the amplifier were revised at the same time (grove_core-cascode-bias.md, grove_ea-cascode-bias.md). Before R1 was changed, the revised circuit gave +14 ppm/C of slope at slow_cold against +2 ppm/C before. Its cascodes no longer sit in triode there, which is the likely reason.
 
 ## Result
 
@@ -60,17 +60,21 @@ Figures from the schematic, each from `signoff sim signoff/grove.toml BENCH --co
 
 | Bench | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| tc | box (limit 50, stretch 30) | 7.8 ppm/C | 33.9 ppm/C | 31.8 ppm/C |
-| tc | end-point slope | +5.8 ppm/C | +33.9 ppm/C | -31.8 ppm/C |
+| tc | box (limit 50, stretch 30) | 7.8 ppm/C | 33.8 ppm/C | 31.7 ppm/C |
+| tc | end-point slope | +5.8 ppm/C | +33.8 ppm/C | -31.7 ppm/C |
 | tc | trim code, vref at 27 C | 8, 0.5995 V | 7, 0.6007 V | 9, 0.5990 V |
-| core | vb minus va | -0.34 mV | -0.24 mV | -0.77 mV |
-| core | supply current | 10.11 uA | 8.87 uA | 11.89 uA |
+| core | vb minus va | -0.34 mV | -0.25 mV | -0.77 mV |
+| core | supply current | 10.11 uA | 8.88 uA | 11.89 uA |
 | noise | 10 Hz to 10 kHz | 27.3 uV | 25.7 uV | 31.6 uV |
 | psrr | at 1 kHz | 59.4 dB | 58.8 dB | 62.4 dB |
-| stab_core | phase margin, crossover | 74.3 deg, 39.6 kHz | 72.0 deg, 44.8 kHz | 76.9 deg, 34.1 kHz |
+| stab_core | phase margin, crossover | 74.3 deg, 39.7 kHz | 72.0 deg, 45.0 kHz | 76.8 deg, 34.2 kHz |
 | stab_buf | phase margin, crossover | 65.9 deg, 268 kHz | 67.5 deg, 262 kHz | 64.5 deg, 271 kHz |
 | trim | code 0, code 15, steps | -3.36 %, +2.94 %, 0.419 to 0.420 % | -3.35 %, +2.93 %, 0.419 % | -3.36 %, +2.94 %, 0.420 to 0.422 % |
 
-tc now meets its row at every corner with at least 16 ppm/C to spare, but not the 30 ppm/C stretch at slow_cold and fast_hot. The remaining fast_hot slope is about half gate current (18.3 nA over 29 uS) and half process. A further step would be a larger tail again, which the 12 uA supply row leaves little room for, or less gate area on vg, which the mirror's flicker budget does not allow.
+tc now meets its row at every corner with at least 16 ppm/C to spare, but not the 30 ppm/C stretch at slow_cold and fast_hot. Before the R1 change the fast_hot slope was -52 ppm/C, of which we estimate about 35 ppm/C from the gate current (18.3 nA against an input gm of 29 uS) and the rest from process. A further step would be a larger tail again, which the 12 uA supply row leaves little room for, or less gate area on vg, which the mirror's flicker budget does not allow.
+
+## Effect on the start
+
+The start-up's kick (about 1 uA) now has to move 51 pF of MIM at vg instead of 15 pF. In tb/blocks/startup_ramp.sp (10 us ramp, clock held, 300 us, run by hand on the schematic) ok rises once, at 55.1 us at tt and 81.3 us at slow_cold, against 37.2 and 51.4 us before. The core then regulates (vb minus va -0.34 and -0.24 mV at 300 us), and the buffer's known excursion after ok (grove_buf-start.md) reaches 0.96 V at tt and 0.92 V at slow_cold. The clocked startup and enable benches, which hold the settle rows, have not been run on the revised circuit.
 
 The rppd unit lengths that the layout flow uses for R1 and R3 still give the old values and must follow the schematic before the core is drawn.
