@@ -31,4 +31,4 @@ From the schematic, `signoff sim signoff/grove.toml core --corner tt,slow_cold,f
 | slow_cold | 79 mV | 289 mV | 95 mV | 230 mV | 108 mV | 78.5 |
 | fast_hot | 99 mV | 75 mV | 115 mV | 139 mV | 192 mV | 74.7 |
 
-The project row ea_headroom holds the smallest at 50 mV or more. The tail and current sources were also raised in this revision (tc-fast-hot.md), so the currents in these figures are about twice the first amplifier's.
+The project row ea_headroom holds the smallest at 50 mV or more. Over the 30 mismatch samples of the same bench at tt (`signoff sim signoff/grove.toml core --corner tt -j 2`) the smallest figures are 69 mV here and 73 mV for the core. The tail and current sources were also raised in this revision (tc-fast-hot.md), so the currents in these figures are about twice the first amplifier's.
