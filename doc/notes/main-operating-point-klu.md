@@ -23,3 +23,7 @@ Better hints did not help: with the analog hints moved to the revised circuit's 
 ## Fix
 
 The main bench should take its operating points without KLU (an `option sparse` in the control section before `reset` does not undo the deck's `.option klu`), or take the second operating point from the first transient's end state. The main bench is unchanged in this revision, so main has no figure from the revised circuit yet. From the static benches, the supply current at tt is 10.11 uA (core bench, clock held) and the output at code 8 and 27 C is 0.5995 V (tc bench, one phase held).
+
+## With the sequencer hints back
+
+These runs were made while the sequencer's stack nodes had no hints (corner-operating-point.md). With those hints back, the same bench converges on the revised circuit at tt: `signoff sim signoff/grove.toml main --corner tt --samples 0` gives vref 0.59965 V, idd 10.185 uA and ripple 1.19 uV from the schematic, with KLU as before. The dependence on the fourth digit of the filter start shows that this operating point has little margin, so the main runs over the mismatch samples remain the test of it.
