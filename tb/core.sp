@@ -40,6 +40,10 @@ echo "dvbe_mv = $&dvbe"
 echo "vb_minus_va_mv = $&offset"
 echo "tap8_v = $&tap8"
 
+* start-up output at the running point, as a fraction of the supply
+let ok_fraction = ok_op / supply_op
+echo "ok_fraction = $&ok_fraction"
+
 * headroom: drain-source voltage over the device's own saturation voltage, mV
 * A device without operating-point values keeps the 1e6 start value, which stops the run.
 let core_margins = vector(6) * 0 + 1e6
