@@ -9,7 +9,10 @@
 
 .param vdd=1.2
 .param filter_start=0.6
-.option klu reltol=1e-4 itl1=1000 gminsteps=10 srcsteps=10 rshunt=1e12
+* trtol is four times the default. The breakpoints below set the steps at the
+* edges, and elsewhere the looser truncation error moves no figure by more than
+* 2 uV or 2 nA at tt (doc/notes/transient-cpu-time.md).
+.option klu reltol=1e-4 trtol=28 itl1=1000 gminsteps=10 srcsteps=10 rshunt=1e12
 
 * supply, clock, enable and trim code 8
 vsupply supply 0 {vdd}
@@ -37,7 +40,7 @@ cload vref 0 10p
 .control
 set num_threads=1
 .include inc/corner_start.inc
-save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.ok)
+save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.ok) v(xgrove.p1) v(xgrove.p2)
 
 * We run four periods to find the chopped mean of the core output, then
 * start again with the filter charged to it, because the filter would take
@@ -63,8 +66,43 @@ if first_end lt 19.999e-6
   echo "no transient: the first run stopped at $&first_end s"
   quit 1
 end
+
+* far phase edge: the rising phase crosses mid-supply after the falling and
+* the rising clock edge
+let phase_difference = v(xgrove.p1) - v(xgrove.p2)
+let phase_level = 0.5 * v(supply)[length(time) - 1]
+let phase_level_low = -phase_level
+meas tran far_after_fall when phase_difference=$&phase_level_low fall=1 from=15u to=15.2u
+meas tran far_after_rise when phase_difference=$&phase_level rise=1 from=17.5u to=17.7u
+let far_edge = 0
+if (far_after_fall > 15u) and (far_after_rise > 17.5u)
+  let far_edge = far_after_fall - 15u
+  if far_after_rise - 17.5u > far_edge
+    let far_edge = far_after_rise - 17.5u
+  end
+end
+if (far_edge lt 5n) or (far_edge gt 60n)
+  echo "no transient: no far phase edge found in the first run"
+  quit 1
+end
+echo "far phase edge $&far_edge s after the clock edge"
+
 alterparam filter_start=$&tap_mean
 reset
+
+* The second run keeps the rise breakpoints and moves the far-edge ones to a
+* 1 ns comb from 5 ns before to 3 ns after the edge this run has just shown.
+let comb_start = far_edge - 5n
+let comb_0 = comb_start
+let comb_1 = comb_start + 1n
+let comb_2 = comb_start + 2n
+let comb_3 = comb_start + 3n
+let comb_4 = comb_start + 4n
+let comb_5 = comb_start + 5n
+let comb_6 = comb_start + 6n
+let comb_7 = comb_start + 7n
+let comb_8 = comb_start + 8n
+alter @vtick[pwl] = [ 0 0 0.25n 0.001 0.5n 0 0.75n 0.001 1n 0 1.25n 0.001 1.5n 0 1.75n 0.001 2n 0 2.25n 0.001 $&comb_0 0 $&comb_1 0.001 $&comb_2 0 $&comb_3 0.001 $&comb_4 0 $&comb_5 0.001 $&comb_6 0 $&comb_7 0.001 $&comb_8 0 2500n 0 ]
 
 * 20 chopping periods, figures from the last 10
 tran 50n 100u 0 250n

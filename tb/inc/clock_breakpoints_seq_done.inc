@@ -1,15 +1,17 @@
 * Clock-edge breakpoints for the 200 kHz benches with the sequencer held done
-* A long step across a fast edge can drive a PSP evaluation to NaN, and ngspice
-* then stops with a timestep too small. With the sequencer done, two parts of
-* each edge do it: the clock buffers and flip-flops while the clock input
-* crosses their thresholds (0.5 to 2 ns after the edge starts), and the far
-* phase edge that the dead-time inverters fire (about 19 ns after the edge at
-* tt, up to 30 ns at the corners). We place a breakpoint every 0.25 ns from
-* 0.25 to 2.25 ns and every 1 ns from 12 to 31 ns, and leave the other steps
-* to the truncation error. Each interval costs four or five steps, because
-* ngspice restarts after a breakpoint at a tenth of the shorter neighbouring
-* interval. A startup run with these breakpoints stopped at an edge while the
-* sequencer counted, so the benches where it counts use clock_breakpoints.inc.
+* A long step across a fast edge can drive the solution to NaN, and ngspice
+* then stops with a timestep too small (doc/notes/transient-cpu-time.md). With
+* the sequencer done, two parts of each edge do it: the clock buffers and
+* flip-flops while the clock input crosses their thresholds (0.5 to 2 ns after
+* the edge starts), and the far phase edge that the dead-time inverters fire
+* (about 19 ns after the edge at tt, 16 to 23 ns at the corners). We place a
+* breakpoint every 0.25 ns from 0.25 to 2.25 ns and every 1 ns from 12 to
+* 31 ns. Each interval costs three to five steps, because ngspice restarts
+* after a breakpoint at a tenth of the shorter neighbouring interval. main
+* alters the far-edge part for its second run to a narrow comb around the edge
+* that its first run measured. A startup run with these breakpoints stopped at
+* an edge while the sequencer counted, so the benches where it counts use
+* clock_breakpoints.inc.
 * The source loads nothing.
 vtick tick 0 pwl(0n 0 0.25n 0.001 0.5n 0 0.75n 0.001 1n 0 1.25n 0.001 1.5n 0 1.75n 0.001
 + 2n 0 2.25n 0.001 12n 0 13n 0.001 14n 0 15n 0.001 16n 0 17n 0.001

@@ -1,102 +1,82 @@
-# Whole-chip clocked transients: where the CPU time goes
+# Whole-chip clocked transients: CPU time and the NaN at the clock edges
 
-The main, startup and enable benches simulate the whole reference with the 200 kHz chopping clock running. Every 2.5 us the clock edge switches the clock generator, the chopper switches and the sequencer's flip-flops, and each edge needs short steps, partly for accuracy and partly because a long step across a fast edge drives a PSP evaluation to NaN (grove_seq-timestep.md, startup-timestep.md). This note gives the cost of those edges, what was changed in the benches and simulator settings, and what is left.
+The main, startup and enable benches simulate the whole reference with the 200 kHz chopping clock running. Every 2.5 us a clock edge sets off two switching events. First the clock input crosses the thresholds of the clock buffers and the sequencer's flip-flops, 0.5 to 2.5 ns after the edge starts. Then the dead-time inverters release the other phase, about 19 ns after the edge at tt (the far phase edge). Both events need short steps, and a step across either of them can drive the solution to NaN, after which ngspice stops with "timestep too small". The benches hold the step short there with breakpoint combs, PWL sources that load nothing. Almost all of the CPU time goes into the Newton iterations of those two events.
 
-## Where the time went
+## What main does now
 
-All figures below are from hand runs of the main deck that `signoff sim signoff/grove.toml main --corner tt --samples 0` generates, with `rusage all` after each `tran`, on the shared 8-core machine. CPU seconds vary by about 15 % with the load from other runs, so the iteration counts are the better measure.
+main starts from the phase-averaged operating point with the sequencer held done, runs 20 us to find the chopped mean of the core output, and then records 20 chopping periods from a filter charged to it.
 
-The present deck took 263 s of CPU at tt (the signoff run took 259 s):
+| run | breakpoints | other settings |
+| --- | --- | --- |
+| first, 20 us | clock_breakpoints_seq_done.inc: every 0.25 ns from 0.25 to 2.25 ns, every 1 ns from 12 to 31 ns | KLU, `reltol=1e-4`, `trtol=28`, step cap 250 ns |
+| second, 100 us | every 0.25 ns from 0.25 to 2.25 ns, every 1 ns from 5 ns before to 3 ns after the measured far phase edge | the same |
 
-| run | accepted points | rejected | Newton iterations | CPU (s) |
-| --- | --- | --- | --- | --- |
-| first transient, 20 us | 3093 | 92 | 9338 | 44.5 |
-| second transient, 100 us | 15565 | 525 | 48714 | 218.6 |
+Between the two runs the deck measures the far phase edge. It takes the time from the clock edge until the rising phase crosses half the supply, after the falling edge at 15 us and after the rising edge at 17.5 us, and keeps the later of the two. It then rewrites the comb source with `alter @vtick[pwl]` after the `reset`. A run that finds no edge between 5 and 60 ns stops without a figure. The 12 to 31 ns window of the first run has to cover every corner and sample, while the second run only needs 8 intervals around an edge it knows:
 
-Matrix load takes 85 % of the CPU time (about 3.7 ms per iteration for 4478 equations), LU factor and solve with Sparse 1.3 about 8 %. The cost is therefore set by the number of Newton iterations.
-
-Each half clock period had about 390 accepted points. About 330 of them fell in the 31 ns from 0.5 ns before each edge, and about 50 in the rest of the 2.5 us, where the default step cap of 50 ns (the print step) set the step. The breakpoint comb itself made the short steps. After every breakpoint ngspice cuts the order to one and restarts at a tenth of the shorter neighbouring interval, so each interval of the comb took four or five steps (for example 0.01, 0.02, 0.04 and 0.03 ns for a 0.1 ns interval). The 40 intervals of 0.1 ns and 27 of 1 ns per edge therefore gave about 300 points, whatever the circuit did.
-
-Without any breakpoints, main at tt ran clean in 132 s (28257 iterations, 5.4 per accepted point, one step in six rejected). Mismatch samples 1, 3 and 4 then stopped with a NaN 1.1, 2.0 and 1.8 ns into a clock edge, while the clock input crossed the thresholds of the clock buffers and flip-flops. KLU in place of Sparse 1.3 did not cure it. Sample 1 then ran clean, but samples 3 and 4 still stopped.
-
-We then split the cost of one half period by stopping the first transient at several times after an edge, with a comb of 0.25 ns from 0.75 to 2.25 ns, a comb of 1 ns from 14 to 31 ns, KLU and a step cap of 250 ns:
-
-| part of the half period | Newton iterations |
+| run | far phase edge |
 | --- | --- |
-| clock buffers and flip-flops, 0.75 to 2.25 ns | 160 to 180 |
-| 2.25 to 14 ns | 30 |
-| far phase edge of the dead time, 14 to 22.5 ns | 285 to 300 |
-| 22.5 to 31 ns | 105 |
-| rest of the 2.5 us | 75 |
+| tt | 19.29 ns |
+| tt, samples 1 to 5 | 19.22 to 20.03 ns |
+| slow_cold | 22.22 ns |
+| fast_hot | 16.12 ns |
 
-The far phase edge is the dearest part. p2_late (or p1_late) rings point to point after it switches, a known trait of the trapezoidal rule on a stiff node, and the truncation error then keeps the steps short and rejects many of them.
+These come from the schematic, in `signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2` and `--corner slow_cold,fast_hot --samples 0 -j 2`.
+
+## The NaN at the clock edges
+
+The NaN is not traced to a single device evaluation. What was established:
+
+- Why one NaN stops the run. ngspice evaluates every OSDI model (PSP103 and r3_cmc here) at the last Newton iterate, and after a failed step it retries from that iterate instead of the last accepted solution (osdiload.c and dctran.c of ngspice-45). Only the built-in VBIC of the npn13G2 predicts from its own state. So once an iterate holds NaN, every retry reads it, down to a step of 3e-19 s. The npn13G2 named in the error, and the temperature limiter of earlier reports, are only the first devices to read the NaN.
+- What comes first. With `set ngdebug`, the failing step shows a zero pivot in KLU's refactorization, and then the full factorization finds the matrix singular (numerical rank 155 to 460 of 4478 equations) and names an internal node of one of grove_ea's rhigh bias resistors (`xea.xrp.nr1#i1` or `xea.xrn.nr1#i2`). Only after that are the node voltages NaN. Sparse 1.3 in place of KLU stops at the same time point.
+- No device is pushed far out of range. A copy of PSP103 compiled with OpenVAF that prints any terminal voltage above 20 V, or any current or charge above 1e10, printed nothing up to the stop. A copy of r3_cmc that prints any negative square-root argument in its body-current solution printed nothing either. Single PSP103, rhigh and rppd devices gave finite currents at every combination of terminal voltages from -1 kV to 1 kV.
+- The two rhigh resistors of grove_ea matter. We used two runs that stop reproducibly within 25 s: mismatch sample 3 without breakpoints, which stops at 15.0196 us (19.6 ns after the edge, at the far phase edge), and the nominal tt run with Gear, `trtol=14` and no breakpoints, which stops at 7.5006 us (0.6 ns after the edge).
+
+| change, first run only | sample 3, trapezoidal | tt, Gear, `trtol=14` |
+| --- | --- | --- |
+| none | stops at 15.0196 us | stops at 7.5006 us |
+| load capacitor 10.01 pF in place of 10 pF | stops at 15.0196 us | stops at 7.5187 us |
+| Sparse 1.3 in place of KLU | stops at 15.0196 us | |
+| `swign=0` in the PSP103 model cards (no induced gate noise) | stops at 15.0196 us | stops at 7.5006 us, same iteration count |
+| XRP (220 um) as an ideal 712.7 kohm resistor | runs to 20 us | runs to 20 us |
+| XRN (150 um) as an ideal 486.0 kohm resistor | runs to 20 us | runs to 20 us |
+| both as ideal resistors | runs to 20 us | runs to 20 us |
+
+A small change elsewhere only moves the stop, while either rhigh resistor of grove_ea made ideal removes both. Both resistors are the kit's rhigh, used well inside their range (0.21 V and 0.14 V across them at 0.3 uA), and neither of their nodes lacks a DC path, so there is no schematic fault to fix, and the kit's resistor must stay. What in the r3_cmc stamp makes the matrix singular is still open. The instrumented models and the bisection decks stay out of the repository.
+
+The same search found a separate fault in main's operating point, described in "main: operating point lost at the sequencer's tie cell".
+
+## Where the time goes
+
+Matrix load takes about 85 % of the CPU time (about 3.7 ms per Newton iteration for 4478 equations on an idle machine). LU factor and solve take about 8 %. The cost is therefore set by the number of Newton iterations, and CPU seconds vary by 15 to 25 % with the load from other runs.
+
+After each breakpoint ngspice cuts the order to one and restarts at a tenth of the shorter neighbouring interval, so every comb interval costs three to five steps whatever the circuit does. In a 30 us second run with the measured far-edge comb and `trtol=7`, a half period held about 143 accepted points: 55 in the first 3 ns, 63 from 14 to 25 ns and 25 in the rest. Without a far-edge comb in the second run the count of Newton iterations was the same (24051 against 24027), with fewer accepted and more rejected points. The far phase edge needs those points for its truncation error, and the 19 intervals from 12 to 31 ns were where the comb cost more than that.
 
 ## Settings tried
 
-Each row was run on the whole main deck at tt with the 0.25 ns comb from 0.5 ns before to 2.5 ns after the edge, KLU and a 250 ns step cap, unless it says otherwise. The first row is the reference for the others (33629 iterations, vref 0.599536 V, idd 7.91727 uA, ripple 1.390 uV).
+Hand runs of the main deck that `signoff sim` generates for tt, with the tie-cell hint, `rusage` after each `tran`, two runs side by side. The first row is the deck before this change.
 
-| change | iterations | result |
+| change | iterations (first + second run) | vref | idd_ua | ripple_uv |
+| --- | --- | --- | --- | --- |
+| comb 12 to 31 ns in both runs, `trtol=7` | 5390 + 28409 = 33799 | 0.599536 | 7.91674 | 1.38797 |
+| the same with `trtol=14` | 5031 + 26506 = 31537 | 0.599536 | 7.91717 | 1.38184 |
+| the same with Gear | 6314 + 33382 = 39696 | 0.599536 | 7.91614 | 1.38308 |
+| Gear, no breakpoints | 5414 + 29383 = 34797 | 0.599536 | 7.91627 | 1.38392 |
+| measured far-edge comb in the second run, `trtol=7` | 5390 + 24027 = 29417 | 0.599537 | 7.91694 | 1.38797 |
+| no far-edge comb in the second run, `trtol=7` | 5390 + 24051 = 29441 | 0.599537 | 7.91754 | 1.38850 |
+| measured far-edge comb, `trtol=14` | 5031 + 21768 = 26799 | 0.599535 | 7.91731 | 1.38101 |
+| measured far-edge comb, `trtol=28` (now) | 4770 + 19424 = 24194 | 0.599535 | 7.91799 | 1.38753 |
+
+Gear without breakpoints ran the first 20 us clean at tt and in samples 1, 2, 3 and 4, but the same with `trtol=14` stopped at 7.5 us at tt, and `trtol=28` ran the first 20 us at tt in 3143 iterations. Without breakpoints the stop is a matter of luck, so main keeps its combs. With the two combs in place, `trtol=28` ran clean at tt, in samples 1 to 5 and at both corners.
+
+## Before and after
+
+| figure | before, tt | after, tt |
 | --- | --- | --- |
-| `trtol=14` | 22764 | figures within 5 uV, 0.002 uA and 1 % |
-| `trtol=28` | | stopped 18.6 ns after the first edge (far phase edge) |
-| `reltol=1e-3` | | stopped 18.5 ns after the first edge |
-| `xmu=0.45` (damped trapezoidal rule) | | stopped 18.8 ns after an edge in the second run |
-| `method=gear` | 37160 | figures within 1 uV, 0.001 uA and 0.4 % |
-| `itl4=30` | 33629 | no change: the rejections are truncation-error rejections |
-| `chgtol=1e-13`, both runs, comb from 0.75 to 2.25 ns only | 16753 | tap mean of the first run 54 uV low, so vref 57 uV low and ripple 8 % high. Mismatch sample 5 stopped at the far phase edge without a comb there |
-| `chgtol=3e-14`, second run only, voltage-switch guard (below) in place of the comb | 19982 | vref within 1 uV, ripple 3 % high |
-| KLU | | about 15 % less CPU per iteration |
-| step cap raised from 50 ns to 250 ns, together with KLU | 33629 against 38731 | figures within 1 uV and 0.2 % |
+| Newton iterations, hand run | 33799 | 24194 |
+| CPU, hand run, two runs side by side (load about 7) | 177 s | 143 s |
+| CPU, `signoff sim`, tt and samples 1 to 5 | (operating point failed) | 833 s for 6 runs, 139 s a run (load about 7) |
+| vref | 0.599536 V | 0.599535 V |
+| idd_ua | 7.91674 | 7.91799 |
+| ripple_uv | 1.38797 | 1.38753 |
 
-We also tried three ways to hold the step short near the edges without the order cut of a breakpoint. A square oscillator (XSPICE `square`) sets temporary breakpoints, but each one still cuts the order, and the step that lands on it is often tiny, so it cost more than the comb (8168 iterations in the first run against about 5000). A raised cosine on a dummy capacitor limits the step through its own truncation error, but it caused many rejections and cost 217 s. Voltage switches (`sw`) sensing the clock input and the dead-time inverters limit the step through their own truncation rule and cost almost nothing at tt. With four thresholds, though, samples 1 and 3 still stopped at 16 and 17.6 ns after an edge, so this was not taken.
-
-## What the benches do now
-
-| bench | comb | other settings |
-| --- | --- | --- |
-| main | clock_breakpoints_seq_done.inc: 0.25 ns from 0.25 to 2.25 ns, 1 ns from 12 to 31 ns | KLU, step cap 250 ns |
-| startup, enable | clock_breakpoints.inc as before: 0.1 ns from 0.5 ns before to 3.5 ns after, 1 ns to 30.5 ns | KLU, step cap 250 ns |
-
-With the comb in place, `chgtol=3e-14` in the second run saved almost nothing (25349 to 26378 iterations in the second run for samples 1, 3 and 5, against 26557 at the default charge tolerance for nearly the same breakpoints at tt, 0.75 to 2.25 ns and 14 to 31 ns), so main keeps the default charge tolerance.
-
-The lean comb is only used where the sequencer is held done. In startup the sequencer counts, and a run with the lean comb (and `chgtol=3e-14`) stopped exactly at the start of the edge at 157.5 us, so startup and enable keep the dense comb. The 250 ns cap does not change the steps inside a comb window, because the restart after a breakpoint takes the shorter neighbouring interval.
-
-main now also checks that each transient reached its end before it takes a figure from it. A run with a guard that failed stopped at 67.5 us and still printed vref and idd_ua over 50 to 67.5 us, and only the ripple include caught it.
-
-## CPU before and after at tt
-
-The machine load rose from about 5 to about 10 during this work, which made every iteration about 15 % dearer, so the iteration counts are given as well. The two startup runs ran side by side under the same load.
-
-| bench | before | after |
-| --- | --- | --- |
-| main, hand run with `rusage` | 263 s, 58052 iterations (load about 5) | 181 s, 33805 iterations (load about 10) |
-| main, `signoff sim` | 259 s (load about 5) | 168 s a run, tt and samples 1 to 3 in 674 s (load about 10) |
-| startup, `signoff sim` | 77 min (load about 10) | 71 min (load about 10) |
-| enable, first 100 us only | 657 s (load about 10) | 561 s (load about 10) |
-
-At the load of the first run, main would take about 140 s, judging from the iteration count. startup gains only 7 %, because the dense comb sets almost all its steps and was kept.
-
-| figure at tt | before | after |
-| --- | --- | --- |
-| main vref | 0.599535 V | 0.599536 V |
-| main idd_ua | 7.91653 uA | 7.91665 uA |
-| main ripple_uv | 1.3866 uV | 1.3877 uV |
-| startup settle_ms | 0.366061 | 0.365989 |
-| startup ok_ms | 0.037348 | 0.037346 |
-| startup release_ms | 0.522502 | 0.522502 |
-| startup tail_ua | 0.941315 | 0.94125 |
-| startup vref_peak_v | 1.09129 | 1.09097 |
-| startup vref_final_v | 0.599301 | 0.599301 |
-| startup supply_ua | 7.84421 | 7.8442 |
-
-Mismatch samples 1, 2 and 3 at tt (`signoff sim ... --samples 3`) gave the same vref to 1 uV, idd to 0.001 uA and ripple to 0.7 % as the same run of the present deck. At slow_cold and fast_hot the main transient operating point still fails, as before, and the bench now prints "no transient: the operating point failed" for it.
-
-The enable deck was run for its first 100 us only, before and after, side by side under load about 10. Both ran clean to 100 us. Before: 657 s, 116452 iterations, 43065 points. After: 561 s, 113861 iterations, 41738 points. By the count of its breakpoints, about 22000 of those points belong to the 0.2 ns window in the microsecond after enable (4.5 points for each of its 5000 breakpoints), the largest single item in that bench.
-
-## Not tried, or left open
-
-- main takes about 140 s, not 60 s, and startup about 70 min. What is left is the two switching events of each edge. Every setting that lets the truncation error take longer steps there (trtol, reltol, chgtol, xmu) ended in the NaN at the far phase edge unless a comb held the step, and the comb points cost about as many iterations as they save.
-- The NaN was not traced to its PSP evaluation. With `set ngdebug` the first report is the npn13G2 temperature limiter receiving NaN, then node vdd. A fix there would let the benches drop the combs, which is where most of the remaining time goes.
-- startup and enable need the lean comb, or a guard that holds, once the sequencer has finished (about 0.52 ms at tt, so for more than half of the run). Switching combs at a time that moves with the corner was not tried.
-- The enable bench keeps its 0.2 ns window for the first microsecond after enable (about 5000 breakpoints). A coarser window was not tried.
-- Thirty mismatch samples of the new main deck, and startup and enable at slow_cold and fast_hot, were not run. The voltage-switch guard with thresholds every 0.1 V on the dead-time inverters (with the rise comb and `chgtol=1e-13`) ran the first transient of five samples clean, and was not run further.
+The before column is the previous deck with the tie-cell hint added, because without it the operating point fails. At about 3.7 ms per iteration, 24194 iterations are about 90 s on an idle machine, against about 125 s before.
