@@ -40,8 +40,10 @@ The NaN is not traced to a single device evaluation. What was established:
 | XRP (220 um) as an ideal 712.7 kohm resistor | runs to 20 us | runs to 20 us |
 | XRN (150 um) as an ideal 486.0 kohm resistor | runs to 20 us | runs to 20 us |
 | both as ideal resistors | runs to 20 us | runs to 20 us |
+| XRN as an ideal resistor with 7.2 fF to vss at each end (its own capacitance) | runs to 20 us | runs to 20 us |
+| XRP and XRN as rhigh with `sw_lin=1` (linear body) | stops at 15.0196 us | stops at 5.0121 us |
 
-A small change elsewhere only moves the stop, while either rhigh resistor of grove_ea made ideal removes both. Both resistors are the kit's rhigh, used well inside their range (0.21 V and 0.14 V across them at 0.3 uA), and neither of their nodes lacks a DC path, so there is no schematic fault to fix, and the kit's resistor must stay. What in the r3_cmc stamp makes the matrix singular is still open. The instrumented models and the bisection decks stay out of the repository.
+A small change elsewhere only moves the stop, while either rhigh resistor of grove_ea made ideal removes both. In these two runs neither the resistor's capacitance to the substrate nor the nonlinearity of its body current matters, because an ideal resistor with the same capacitance runs and a linear r3_cmc body still stops. What is left is the r3_cmc stamp itself, with its two internal nodes behind the contact resistances and its thermal node. Both resistors are the kit's rhigh, used well inside their range (0.21 V and 0.14 V across them at 0.3 uA), and neither of their nodes lacks a DC path, so there is no schematic fault to fix, and the kit's resistor must stay. Which entry of that stamp makes the matrix singular is still open. `mdump` after the failed run wrote nothing, so the failing matrix was not seen. The instrumented models and the bisection decks stay out of the repository.
 
 The same search found a separate fault in main's operating point, described in "main: operating point lost at the sequencer's tie cell".
 
@@ -72,11 +74,37 @@ Gear without breakpoints ran the first 20 us clean at tt and in samples 1, 2, 3 
 
 | figure | before, tt | after, tt |
 | --- | --- | --- |
-| Newton iterations, hand run | 33799 | 24194 |
-| CPU, hand run, two runs side by side (load about 7) | 177 s | 143 s |
-| CPU, `signoff sim`, tt and samples 1 to 5 | (operating point failed) | 833 s for 6 runs, 139 s a run (load about 7) |
+| Newton iterations, first + second run | 5390 + 28409 = 33799 | 4770 + 19424 = 24194 |
+| accepted (rejected) points, second run | 7571 (619) | 4764 (235) |
+| CPU, hand runs side by side (load about 7) | 145.5 s | 116.3 s |
+| CPU, `signoff sim`, tt and samples 1 to 5 | operating point failed | 833 s for 6 runs, 139 s a run (load about 7 to 8) |
 | vref | 0.599536 V | 0.599535 V |
 | idd_ua | 7.91674 | 7.91799 |
 | ripple_uv | 1.38797 | 1.38753 |
 
-The before column is the previous deck with the tie-cell hint added, because without it the operating point fails. At about 3.7 ms per iteration, 24194 iterations are about 90 s on an idle machine, against about 125 s before.
+The before column is the previous deck with the tie-cell hint added, because without it the operating point fails. Both hand runs are the deck that `signoff sim` generates for tt, run with `rusage` after each `tran`. At about 3.7 ms per iteration on an idle machine, main now needs about 90 s at tt, against about 125 s before. That is still well above the 60 s a run that 93 runs in an hour on 8 cores would allow.
+
+Mismatch samples and corners were run both ways, the previous deck (with the tie-cell hint) by hand and the new one with `signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2` and `--corner slow_cold,fast_hot --samples 0 -j 2`. Every run reached its end and passed its state check, and no figure moved by more than 1 uV in vref, 1.4 nA in idd_ua or 0.6 % in ripple_uv:
+
+| run | vref before | vref after | idd_ua before | idd_ua after | ripple_uv before | ripple_uv after |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, sample 1 | 0.598182 | 0.598182 | 7.80141 | 7.80271 | 4.12094 | 4.12476 |
+| tt, sample 2 | 0.602053 | 0.602052 | 7.90344 | 7.90477 | 3.26237 | 3.25429 |
+| tt, sample 3 | 0.594771 | 0.594771 | 7.73124 | 7.73253 | 8.37467 | 8.35854 |
+| tt, sample 4 | 0.599545 | 0.599545 | 7.98154 | 7.98248 | 2.63999 | 2.62969 |
+| tt, sample 5 | 0.601014 | 0.601013 | 8.03496 | 8.03609 | 3.89079 | 3.91288 |
+| slow_cold | 0.602905 | 0.602905 | 6.97307 | 6.97330 | 2.25011 | 2.24662 |
+| fast_hot | 0.592423 | 0.592422 | 9.30348 | 9.30452 | 23.3980 | 23.3299 |
+
+The samples took 33951 to 35256 Newton iterations before. At the corners, hand runs of the generated decks took 32853 before and 22505 after at slow_cold (161 s and 120 s of CPU), and 35526 before and 24391 after at fast_hot (149 s and 109 s). Before the temperature-sweep start and the tie-cell hint, main gave no figure at either corner.
+
+## startup and enable
+
+These two benches were not changed here. The tie-cell hint does not apply to them, because they start from power-up or from the disabled state and not from a held sequencer. `trtol=28` with their dense comb, and a far-edge comb measured from the first edges once the sequencer is done, were not tried on them. Both are the next things to try, and a run of their own decks is needed to show that they stay clean while the sequencer counts.
+
+## Left open
+
+- The NaN is not traced to the entry of the r3_cmc stamp that makes the matrix singular, so the combs stay. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped.
+- main is at about 90 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take about 55 and 60 accepted points.
+- The first run keeps the 19-interval far-edge comb, because the edge is not known before it. It is a fifth of the iterations.
+- Thirty mismatch samples of the new deck were not run, and neither were samples at slow_cold and fast_hot.
