@@ -10,8 +10,8 @@
 .param vdd=1.2
 .param filter_start=0.6
 * trtol is four times the default. The breakpoints below set the steps at the
-* edges, and elsewhere the looser truncation error moves no figure by more than
-* 2 uV or 2 nA at tt (doc/notes/transient-cpu-time.md).
+* edges, and elsewhere the looser truncation error moves vref by at most 2 uV
+* and idd by about 2 nA (doc/notes/transient-cpu-time.md).
 .option klu reltol=1e-4 trtol=28 itl1=1000 gminsteps=10 srcsteps=10 rshunt=1e12
 
 * supply, clock, enable and trim code 8
@@ -91,7 +91,7 @@ alterparam filter_start=$&tap_mean
 reset
 
 * The second run keeps the rise breakpoints and moves the far-edge ones to a
-* 1 ns comb from 5 ns before to 3 ns after the edge this run has just shown.
+* 1 ns comb from 5 ns before to 3 ns after the edge the first run has shown.
 let comb_start = far_edge - 5n
 let comb_0 = comb_start
 let comb_1 = comb_start + 1n
@@ -102,7 +102,7 @@ let comb_5 = comb_start + 5n
 let comb_6 = comb_start + 6n
 let comb_7 = comb_start + 7n
 let comb_8 = comb_start + 8n
-alter @vtick[pwl] = [ 0 0 0.25n 0.001 0.5n 0 0.75n 0.001 1n 0 1.25n 0.001 1.5n 0 1.75n 0.001 2n 0 2.25n 0.001 $&comb_0 0 $&comb_1 0.001 $&comb_2 0 $&comb_3 0.001 $&comb_4 0 $&comb_5 0.001 $&comb_6 0 $&comb_7 0.001 $&comb_8 0 2500n 0 ]
+alter @vtick[pwl] = [ 0 0 0.5n 0.001 1n 0 1.5n 0.001 2n 0 2.5n 0.001 $&comb_0 0 $&comb_1 0.001 $&comb_2 0 $&comb_3 0.001 $&comb_4 0 $&comb_5 0.001 $&comb_6 0 $&comb_7 0.001 $&comb_8 0 2500n 0 ]
 
 * 20 chopping periods, figures from the last 10
 tran 50n 100u 0 250n

@@ -5,16 +5,16 @@
 * flip-flops while the clock input crosses their thresholds (0.5 to 2 ns after
 * the edge starts), and the far phase edge that the dead-time inverters fire
 * (about 19 ns after the edge at tt, 16 to 23 ns at the corners). We place a
-* breakpoint every 0.25 ns from 0.25 to 2.25 ns and every 1 ns from 12 to
-* 31 ns. Each interval costs three to five steps, because ngspice restarts
-* after a breakpoint at a tenth of the shorter neighbouring interval. main
-* alters the far-edge part for its second run to a narrow comb around the edge
-* that its first run measured. A startup run with these breakpoints stopped at
-* an edge while the sequencer counted, so the benches where it counts use
+* breakpoint every 0.5 ns from 0.5 to 2.5 ns and every 1 ns from 12 to 31 ns.
+* Each interval costs three to five steps, because ngspice restarts after a
+* breakpoint at a tenth of the shorter neighbouring interval. main alters the
+* far-edge part for its second run to a narrow comb around the edge that its
+* first run measured. A startup run with breakpoints like these stopped at an
+* edge while the sequencer counted, so the benches where it counts use
 * clock_breakpoints.inc.
 * The source loads nothing.
-vtick tick 0 pwl(0n 0 0.25n 0.001 0.5n 0 0.75n 0.001 1n 0 1.25n 0.001 1.5n 0 1.75n 0.001
-+ 2n 0 2.25n 0.001 12n 0 13n 0.001 14n 0 15n 0.001 16n 0 17n 0.001
+vtick tick 0 pwl(0n 0 0.5n 0.001 1n 0 1.5n 0.001 2n 0 2.5n 0.001
++ 12n 0 13n 0.001 14n 0 15n 0.001 16n 0 17n 0.001
 + 18n 0 19n 0.001 20n 0 21n 0.001 22n 0 23n 0.001 24n 0 25n 0.001
 + 26n 0 27n 0.001 28n 0 29n 0.001 30n 0 31n 0.001 2500n 0) r=0
 rtick tick 0 1k

@@ -8,16 +8,16 @@ main starts from the phase-averaged operating point with the sequencer held done
 
 | run | breakpoints | other settings |
 | --- | --- | --- |
-| first, 20 us | clock_breakpoints_seq_done.inc: every 0.25 ns from 0.25 to 2.25 ns, every 1 ns from 12 to 31 ns | KLU, `reltol=1e-4`, `trtol=28`, step cap 250 ns |
-| second, 100 us | every 0.25 ns from 0.25 to 2.25 ns, every 1 ns from 5 ns before to 3 ns after the measured far phase edge | the same |
+| first, 20 us | clock_breakpoints_seq_done.inc: every 0.5 ns from 0.5 to 2.5 ns, every 1 ns from 12 to 31 ns | KLU, `reltol=1e-4`, `trtol=28`, step cap 250 ns |
+| second, 100 us | every 0.5 ns from 0.5 to 2.5 ns, every 1 ns from 5 ns before to 3 ns after the measured far phase edge | the same |
 
 Between the two runs the deck measures the far phase edge. It takes the time from the clock edge until the rising phase crosses half the supply, after the falling edge at 15 us and after the rising edge at 17.5 us, and keeps the later of the two. It then rewrites the comb source with `alter @vtick[pwl]` after the `reset`. A run that finds no edge between 5 and 60 ns stops without a figure. The 12 to 31 ns window of the first run has to cover every corner and sample, while the second run only needs 8 intervals around an edge it knows:
 
 | run | far phase edge |
 | --- | --- |
-| tt | 19.29 ns |
-| tt, samples 1 to 5 | 19.22 to 20.03 ns |
-| slow_cold | 22.22 ns |
+| tt | 19.18 ns |
+| tt, samples 1 to 5 | 19.16 to 19.94 ns |
+| slow_cold | 22.21 ns |
 | fast_hot | 16.12 ns |
 
 These come from the schematic, in `signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2` and `--corner slow_cold,fast_hot --samples 0 -j 2`.
@@ -28,7 +28,7 @@ The NaN is not traced to a single device evaluation. What was established:
 
 - Why one NaN stops the run. ngspice evaluates every OSDI model (PSP103 and r3_cmc here) at the last Newton iterate, and after a failed step it retries from that iterate instead of the last accepted solution (osdiload.c and dctran.c of ngspice-45). Only the built-in VBIC of the npn13G2 predicts from its own state. So once an iterate holds NaN, every retry reads it, down to a step of 3e-19 s. The npn13G2 named in the error, and the temperature limiter of earlier reports, are only the first devices to read the NaN.
 - What comes first. With `set ngdebug`, the failing step shows a zero pivot in KLU's refactorization, and then the full factorization finds the matrix singular (numerical rank 155 to 460 of 4478 equations) and names an internal node of one of grove_ea's rhigh bias resistors (`xea.xrp.nr1#i1` or `xea.xrn.nr1#i2`). Only after that are the node voltages NaN. Sparse 1.3 in place of KLU stops at the same time point.
-- No device is pushed far out of range. A copy of PSP103 compiled with OpenVAF that prints any terminal voltage above 20 V, or any current or charge above 1e10, printed nothing up to the stop. A copy of r3_cmc that prints any negative square-root argument in its body-current solution printed nothing either. Single PSP103, rhigh and rppd devices gave finite currents at every combination of terminal voltages from -1 kV to 1 kV.
+- No device is pushed far out of range. A copy of PSP103 compiled with OpenVAF that prints any terminal voltage above 20 V, or any current or charge above 1e10, printed nothing up to the stop. The same check in r3_cmc was not conclusive, because a print placed in its body-current macro never appeared at all. Single PSP103, rhigh and rppd devices gave finite currents at every combination of terminal voltages from -1 kV to 1 kV.
 - The two rhigh resistors of grove_ea matter. We used two runs that stop reproducibly within 25 s: mismatch sample 3 without breakpoints, which stops at 15.0196 us (19.6 ns after the edge, at the far phase edge), and the nominal tt run with Gear, `trtol=14` and no breakpoints, which stops at 7.5006 us (0.6 ns after the edge).
 
 | change, first run only | sample 3, trapezoidal | tt, Gear, `trtol=14` |
@@ -51,11 +51,11 @@ The same search found a separate fault in main's operating point, described in "
 
 Matrix load takes about 85 % of the CPU time (about 3.7 ms per Newton iteration for 4478 equations on an idle machine). LU factor and solve take about 8 %. The cost is therefore set by the number of Newton iterations, and CPU seconds vary by 15 to 25 % with the load from other runs.
 
-After each breakpoint ngspice cuts the order to one and restarts at a tenth of the shorter neighbouring interval, so every comb interval costs three to five steps whatever the circuit does. In a 30 us second run with the measured far-edge comb and `trtol=7`, a half period held about 143 accepted points: 55 in the first 3 ns, 63 from 14 to 25 ns and 25 in the rest. Without a far-edge comb in the second run the count of Newton iterations was the same (24051 against 24027), with fewer accepted and more rejected points. The far phase edge needs those points for its truncation error, and the 19 intervals from 12 to 31 ns were where the comb cost more than that.
+After each breakpoint ngspice cuts the order to one and restarts at a tenth of the shorter neighbouring interval, so every comb interval costs three to five steps whatever the circuit does. In a 30 us second run with the measured far-edge comb, `trtol=7` and the earlier rise comb (every 0.25 ns from 0.25 to 2.25 ns), a half period held about 143 accepted points: 55 in the first 3 ns, 63 from 14 to 25 ns and 25 in the rest. Without a far-edge comb in the second run the count of Newton iterations was the same (24051 against 24027), with fewer accepted and more rejected points. The far phase edge needs those points for its truncation error, and the 19 intervals from 12 to 31 ns were where the comb cost more than that.
 
 ## Settings tried
 
-Hand runs of the main deck that `signoff sim` generates for tt, with the tie-cell hint, `rusage` after each `tran`, two runs side by side. The first row is the deck before this change.
+Hand runs of the main deck that `signoff sim` generates for tt, with the tie-cell hint, `rusage` after each `tran`, two runs side by side. The first row is the deck before this change. Unless a row says otherwise, the rise comb is every 0.25 ns from 0.25 to 2.25 ns.
 
 | change | iterations (first + second run) | vref | idd_ua | ripple_uv |
 | --- | --- | --- | --- | --- |
@@ -66,37 +66,39 @@ Hand runs of the main deck that `signoff sim` generates for tt, with the tie-cel
 | measured far-edge comb in the second run, `trtol=7` | 5390 + 24027 = 29417 | 0.599537 | 7.91694 | 1.38797 |
 | no far-edge comb in the second run, `trtol=7` | 5390 + 24051 = 29441 | 0.599537 | 7.91754 | 1.38850 |
 | measured far-edge comb, `trtol=14` | 5031 + 21768 = 26799 | 0.599535 | 7.91731 | 1.38101 |
-| measured far-edge comb, `trtol=28` (now) | 4770 + 19424 = 24194 | 0.599535 | 7.91799 | 1.38753 |
+| measured far-edge comb, `trtol=28` | 4770 + 19424 = 24194 | 0.599535 | 7.91799 | 1.38753 |
+| the same without the rise comb in the second run | 4770 + 18459 = 23229 | 0.599536 | 7.91915 | 1.37996 |
+| the same with the rise comb every 0.5 ns from 0.5 to 2.5 ns in both runs (now) | 4568 + 18024 = 22592 | 0.599536 | 7.91845 | 1.38708 |
 
-Gear without breakpoints ran the first 20 us clean at tt and in samples 1, 2, 3 and 4, but the same with `trtol=14` stopped at 7.5 us at tt, and `trtol=28` ran the first 20 us at tt in 3143 iterations. Without breakpoints the stop is a matter of luck, so main keeps its combs. With the two combs in place, `trtol=28` ran clean at tt, in samples 1 to 5 and at both corners.
+Gear without breakpoints ran the first 20 us clean at tt and in samples 1, 2, 3 and 4, but the same with `trtol=14` stopped at 7.5 us at tt, and `trtol=28` ran the first 20 us at tt in 3143 iterations. Without breakpoints the stop is a matter of luck, so main keeps its combs. With the two combs in place, `trtol=28` ran clean at tt, in samples 1 to 5 and at both corners, with the 0.25 ns rise comb and again with the 0.5 ns one.
 
 ## Before and after
 
 | figure | before, tt | after, tt |
 | --- | --- | --- |
-| Newton iterations, first + second run | 5390 + 28409 = 33799 | 4770 + 19424 = 24194 |
-| accepted (rejected) points, second run | 7571 (619) | 4764 (235) |
-| CPU, hand runs side by side (load about 7) | 145.5 s | 116.3 s |
-| CPU, `signoff sim`, tt and samples 1 to 5 | operating point failed | 833 s for 6 runs, 139 s a run (load about 7 to 8) |
-| vref | 0.599536 V | 0.599535 V |
-| idd_ua | 7.91674 | 7.91799 |
-| ripple_uv | 1.38797 | 1.38753 |
+| Newton iterations, first + second run | 5390 + 28409 = 33799 | 4568 + 18024 = 22592 |
+| accepted (rejected) points, second run | 7571 (619) | 4119 (350) |
+| CPU, hand runs side by side (load about 8) | 140.9 s | 96.3 s |
+| CPU, `signoff sim`, tt and samples 1 to 5 | operating point failed | 602 s for 6 runs, 100 s a run (load about 8) |
+| vref | 0.599536 V | 0.599536 V |
+| idd_ua | 7.91674 | 7.91845 |
+| ripple_uv | 1.38797 | 1.38708 |
 
-The before column is the previous deck with the tie-cell hint added, because without it the operating point fails. Both hand runs are the deck that `signoff sim` generates for tt, run with `rusage` after each `tran`. At about 3.7 ms per iteration on an idle machine, main now needs about 90 s at tt, against about 125 s before. That is still well above the 60 s a run that 93 runs in an hour on 8 cores would allow.
+The before column is the previous deck with the tie-cell hint added, because without it the operating point fails. Both hand runs are the deck that `signoff sim` generates for tt, run with `rusage` after each `tran`. At about 3.7 ms per iteration on an idle machine, main now needs about 85 s at tt, against about 125 s before. That is still well above the 60 s a run that 93 runs in an hour on 8 cores would allow.
 
-Mismatch samples and corners were run both ways, the previous deck (with the tie-cell hint) by hand and the new one with `signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2` and `--corner slow_cold,fast_hot --samples 0 -j 2`. Every run reached its end and passed its state check, and no figure moved by more than 1 uV in vref, 1.4 nA in idd_ua or 0.6 % in ripple_uv:
+Mismatch samples and corners were run both ways, the previous deck (with the tie-cell hint) by hand and the new one with `signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2` and `--corner slow_cold,fast_hot --samples 0 -j 2`. Every run reached its end and passed its state check, and no figure moved by more than 2 uV in vref, 2.2 nA in idd_ua or 0.5 % in ripple_uv:
 
 | run | vref before | vref after | idd_ua before | idd_ua after | ripple_uv before | ripple_uv after |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt, sample 1 | 0.598182 | 0.598182 | 7.80141 | 7.80271 | 4.12094 | 4.12476 |
-| tt, sample 2 | 0.602053 | 0.602052 | 7.90344 | 7.90477 | 3.26237 | 3.25429 |
-| tt, sample 3 | 0.594771 | 0.594771 | 7.73124 | 7.73253 | 8.37467 | 8.35854 |
-| tt, sample 4 | 0.599545 | 0.599545 | 7.98154 | 7.98248 | 2.63999 | 2.62969 |
-| tt, sample 5 | 0.601014 | 0.601013 | 8.03496 | 8.03609 | 3.89079 | 3.91288 |
-| slow_cold | 0.602905 | 0.602905 | 6.97307 | 6.97330 | 2.25011 | 2.24662 |
-| fast_hot | 0.592423 | 0.592422 | 9.30348 | 9.30452 | 23.3980 | 23.3299 |
+| tt, sample 1 | 0.598182 | 0.598182 | 7.80141 | 7.80355 | 4.12094 | 4.13207 |
+| tt, sample 2 | 0.602053 | 0.602051 | 7.90344 | 7.90518 | 3.26237 | 3.25033 |
+| tt, sample 3 | 0.594771 | 0.594771 | 7.73124 | 7.73329 | 8.37467 | 8.36591 |
+| tt, sample 4 | 0.599545 | 0.599545 | 7.98154 | 7.98279 | 2.63999 | 2.62771 |
+| tt, sample 5 | 0.601014 | 0.601013 | 8.03496 | 8.03688 | 3.89079 | 3.89842 |
+| slow_cold | 0.602905 | 0.602905 | 6.97307 | 6.97354 | 2.25011 | 2.24980 |
+| fast_hot | 0.592423 | 0.592422 | 9.30348 | 9.30565 | 23.3980 | 23.3596 |
 
-The samples took 33951 to 35256 Newton iterations before. At the corners, hand runs of the generated decks took 32853 before and 22505 after at slow_cold (161 s and 120 s of CPU), and 35526 before and 24391 after at fast_hot (149 s and 109 s). Before the temperature-sweep start and the tie-cell hint, main gave no figure at either corner.
+The samples took 33951 to 35256 Newton iterations before. At the corners the previous deck took 32853 iterations (slow_cold) and 35526 (fast_hot) in hand runs, and the new runs took 206 s of CPU for both corners together in `signoff sim`. Before the temperature-sweep start and the tie-cell hint, main gave no figure at either corner.
 
 ## startup and enable
 
@@ -105,6 +107,6 @@ These two benches were not changed here. The tie-cell hint does not apply to the
 ## Left open
 
 - The NaN is not traced to the entry of the r3_cmc stamp that makes the matrix singular, so the combs stay. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped.
-- main is at about 90 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take about 55 and 60 accepted points.
+- main is at about 85 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take most of the accepted points.
 - The first run keeps the 19-interval far-edge comb, because the edge is not known before it. It is a fifth of the iterations.
 - Thirty mismatch samples of the new deck were not run, and neither were samples at slow_cold and fast_hot.
