@@ -42,8 +42,10 @@ The NaN is not traced to a single device evaluation. What was established:
 | both as ideal resistors | runs to 20 us | runs to 20 us |
 | XRN as an ideal resistor with 7.2 fF to vss at each end (its own capacitance) | runs to 20 us | runs to 20 us |
 | XRP and XRN as rhigh with `sw_lin=1` (linear body) | stops at 15.0196 us | stops at 5.0121 us |
+| XRP and XRN as a copy of the kit's rhigh | stops at 15.0196 us | stops at 7.5006 us |
+| the same copy with `rthresh=1e9` (contact resistances in the V = R I form) | stops at 15.0196 us | stops at 5.0121 us |
 
-A small change elsewhere only moves the stop, while either rhigh resistor of grove_ea made ideal removes both. In these two runs neither the resistor's capacitance to the substrate nor the nonlinearity of its body current matters, because an ideal resistor with the same capacitance runs and a linear r3_cmc body still stops. What is left is the r3_cmc stamp itself, with its two internal nodes behind the contact resistances and its thermal node. Both resistors are the kit's rhigh, used well inside their range (0.21 V and 0.14 V across them at 0.3 uA), and neither of their nodes lacks a DC path, so there is no schematic fault to fix, and the kit's resistor must stay. Which entry of that stamp makes the matrix singular is still open. `mdump` after the failed run wrote nothing, so the failing matrix was not seen. The instrumented models and the bisection decks stay out of the repository.
+A small change elsewhere only moves the stop, while either rhigh resistor of grove_ea made ideal removes both. In these two runs neither the resistor's capacitance to the substrate, nor the nonlinearity of its body current, nor the form of its contact resistances matters, because an ideal resistor with the same capacitance runs while a linear r3_cmc body and the other contact form still stop. What is left is the r3_cmc stamp itself, with its two internal nodes behind the contact resistances and its thermal node. Both resistors are the kit's rhigh, used well inside their range (0.21 V and 0.14 V across them at 0.3 uA), and neither of their nodes lacks a DC path, so there is no schematic fault to fix, and the kit's resistor must stay. Which entry of that stamp makes the matrix singular is still open. `mdump` after the failed run wrote nothing, so the failing matrix was not seen. The instrumented models and the bisection decks stay out of the repository.
 
 The same search found a separate fault in main's operating point, described in "main: operating point lost at the sequencer's tie cell".
 
