@@ -16,11 +16,11 @@ Between the two runs the deck measures the far phase edge. It takes the time fro
 | run | far phase edge |
 | --- | --- |
 | tt | 19.18 ns |
-| tt, samples 1 to 5 | 19.16 to 19.94 ns |
-| slow_cold | 22.21 ns |
-| fast_hot | 16.12 ns |
+| tt, samples 1 to 10 | 19.16 to 19.94 ns |
+| slow_cold, nominal and samples 1 and 2 | 22.21 to 22.36 ns |
+| fast_hot, nominal and samples 1 and 2 | 16.01 to 16.24 ns |
 
-These come from the schematic, in `signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2` and `--corner slow_cold,fast_hot --samples 0 -j 2`.
+These come from the schematic, in `signoff sim signoff/grove.toml main --corner tt --samples 10 -j 2` and `--corner slow_cold,fast_hot --samples 2 -j 2`.
 
 ## The NaN at the clock edges
 
@@ -72,7 +72,7 @@ Hand runs of the main deck that `signoff sim` generates for tt, with the tie-cel
 | the same without the rise comb in the second run | 4770 + 18459 = 23229 | 0.599536 | 7.91915 | 1.37996 |
 | the same with the rise comb every 0.5 ns from 0.5 to 2.5 ns in both runs (now) | 4568 + 18024 = 22592 | 0.599536 | 7.91845 | 1.38708 |
 
-Gear without breakpoints ran the first 20 us clean at tt and in samples 1, 2, 3 and 4, but the same with `trtol=14` stopped at 7.5 us at tt, and `trtol=28` ran the first 20 us at tt in 3143 iterations. Without breakpoints the stop is a matter of luck, so main keeps its combs. With the two combs in place, `trtol=28` ran clean at tt, in samples 1 to 5 and at both corners, with the 0.25 ns rise comb and again with the 0.5 ns one.
+Gear without breakpoints ran the first 20 us clean at tt and in samples 1, 2, 3 and 4, but the same with `trtol=14` stopped at 7.5 us at tt, and `trtol=28` ran the first 20 us at tt in 3143 iterations. Without breakpoints the stop is a matter of luck, so main keeps its combs. With the two combs in place, `trtol=28` ran clean at tt, in samples 1 to 5 and at both corners, with the 0.25 ns rise comb and again with the 0.5 ns one. With the 0.5 ns one, samples 1 to 10 at tt (`--corner tt --samples 10 -j 2`, 98 s of CPU a run at a load of about 8) and samples 1 and 2 at slow_cold and fast_hot (`--corner slow_cold,fast_hot --samples 2 -j 2`, 101 s a run) ran clean as well.
 
 ## Before and after
 
@@ -111,4 +111,4 @@ These two benches were not changed here. The tie-cell hint does not apply to the
 - The NaN is not traced to the entry of the r3_cmc stamp that makes the matrix singular, so the combs stay. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped.
 - main is at about 85 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take most of the accepted points.
 - The first run keeps the 19-interval far-edge comb, because the edge is not known before it. It is a fifth of the iterations.
-- Thirty mismatch samples of the new deck were not run, and neither were samples at slow_cold and fast_hot.
+- Samples 11 to 30 at tt and samples 3 to 30 at slow_cold and fast_hot were not run with the new deck.
