@@ -26,26 +26,27 @@ These come from the schematic, in `signoff sim signoff/grove.toml main --corner 
 
 The NaN is not traced to a single device evaluation. What was established:
 
-- Why one NaN stops the run. ngspice evaluates every OSDI model (PSP103 and r3_cmc here) at the last Newton iterate, and after a failed step it retries from that iterate instead of the last accepted solution (osdiload.c and dctran.c of ngspice-45). Only the built-in VBIC of the npn13G2 predicts from its own state. So once an iterate holds NaN, every retry reads it, down to a step of 3e-19 s. The npn13G2 named in the error, and the temperature limiter of earlier reports, are only the first devices to read the NaN.
-- What comes first. With `set ngdebug`, the failing step shows a zero pivot in KLU's refactorization, and then the full factorization finds the matrix singular (numerical rank 155 to 460 of 4478 equations) and names an internal node of one of grove_ea's rhigh bias resistors (`xea.xrp.nr1#i1` or `xea.xrn.nr1#i2`). Only after that are the node voltages NaN. Sparse 1.3 in place of KLU stops at the same time point.
+- Why one NaN stops the run. ngspice evaluates every OSDI model (PSP103 and r3_cmc here) at the last Newton iterate, and after a failed step it retries from that iterate instead of the last accepted solution (osdiload.c and dctran.c in the ngspice sources). Only the built-in VBIC of the npn13G2 predicts from its own state. So once an iterate holds NaN, every retry reads it, down to a step of 3e-19 s. The npn13G2 named in the error, and the temperature limiter of earlier reports, are only the first devices to read the NaN.
+- What comes first. With `set ngdebug`, the failing step shows a zero pivot in KLU's refactorization, and then the full factorization finds the matrix singular (numerical rank 155 to 460 of 4478 equations) and names an inner node of one of grove_ea's rhigh bias resistors (`xea.xrp.nr1#i1` or `xea.xrn.nr1#i2`), the first column in KLU's order that it cannot pivot. Only after that are the node voltages NaN. Sparse 1.3 in place of KLU stops at the same time point.
 - No device is pushed far out of range. A copy of PSP103 compiled with OpenVAF that prints any terminal voltage above 20 V, or any current or charge above 1e10, printed nothing up to the stop. The same check in r3_cmc was not conclusive, because a print placed in its body-current macro never appeared at all. Single PSP103, rhigh and rppd devices gave finite currents at every combination of terminal voltages from -1 kV to 1 kV.
-- The two rhigh resistors of grove_ea matter. We used two runs that stop reproducibly within 25 s: mismatch sample 3 without breakpoints, which stops at 15.0196 us (19.6 ns after the edge, at the far phase edge), and the nominal tt run with Gear, `trtol=14` and no breakpoints, which stops at 7.5006 us (0.6 ns after the edge).
+- No device or block was found to cause it. We bisected on two runs that stop reproducibly within 25 s: mismatch sample 3 without breakpoints, which stops at 15.0196 us (19.6 ns after the edge, at the far phase edge), and the nominal tt run with Gear, `trtol=14` and no breakpoints, which stops at 7.5006 us (0.6 ns after the edge). Each change below was made in the first run only.
 
-| change, first run only | sample 3, trapezoidal | tt, Gear, `trtol=14` |
+| change | sample 3, trapezoidal | tt, Gear, `trtol=14` |
 | --- | --- | --- |
 | none | stops at 15.0196 us | stops at 7.5006 us |
 | load capacitor 10.01 pF in place of 10 pF | stops at 15.0196 us | stops at 7.5187 us |
 | Sparse 1.3 in place of KLU | stops at 15.0196 us | |
 | `swign=0` in the PSP103 model cards (no induced gate noise) | stops at 15.0196 us | stops at 7.5006 us, same iteration count |
-| XRP (220 um) as an ideal 712.7 kohm resistor | runs to 20 us | runs to 20 us |
-| XRN (150 um) as an ideal 486.0 kohm resistor | runs to 20 us | runs to 20 us |
-| both as ideal resistors | runs to 20 us | runs to 20 us |
-| XRN as an ideal resistor with 7.2 fF to vss at each end (its own capacitance) | runs to 20 us | runs to 20 us |
-| XRP and XRN as rhigh with `sw_lin=1` (linear body) | stops at 15.0196 us | stops at 5.0121 us |
-| XRP and XRN as a copy of the kit's rhigh | stops at 15.0196 us | stops at 7.5006 us |
+| thermal node of every r3_cmc held by 1 S in place of 1e6 S (a recompiled copy) | stops at 15.0196 us | stops at 7.5006 us |
+| XRP and XRN (grove_ea's rhigh bias resistors) as a copy of the kit's rhigh | stops at 15.0196 us | stops at 7.5006 us |
+| the same copy with `sw_lin=1` (linear body) | stops at 15.0196 us | stops at 5.0121 us |
 | the same copy with `rthresh=1e9` (contact resistances in the V = R I form) | stops at 15.0196 us | stops at 5.0121 us |
+| XRP as an ideal 712.7 kohm resistor | runs to 20 us | runs to 20 us |
+| XRN as an ideal 486.0 kohm resistor, with or without 7.2 fF to vss at each end | runs to 20 us | runs to 20 us |
+| XRN as ideal elements with its own inner nodes: 160 ohm contacts, 485.7 kohm body, 7.2 fF at each inner node | runs to 20 us | stops at 5.0121 us |
+| the same with the 7.2 fF at the outer nodes | runs to 20 us | stops at 10.0121 us |
 
-A small change elsewhere only moves the stop, while either rhigh resistor of grove_ea made ideal removes both. In these two runs neither the resistor's capacitance to the substrate, nor the nonlinearity of its body current, nor the form of its contact resistances matters, because an ideal resistor with the same capacitance runs while a linear r3_cmc body and the other contact form still stop. What is left is the r3_cmc stamp itself, with its two internal nodes behind the contact resistances and its thermal node. Both resistors are the kit's rhigh, used well inside their range (0.21 V and 0.14 V across them at 0.3 uA), and neither of their nodes lacks a DC path, so there is no schematic fault to fix, and the kit's resistor must stay. Which entry of that stamp makes the matrix singular is still open. `mdump` after the failed run wrote nothing, so the failing matrix was not seen. The instrumented models and the bisection decks stay out of the repository.
+Making either rhigh resistor of grove_ea an ideal resistor removed both stops, which first pointed at the r3_cmc model. But the same resistor built from ideal elements with its two inner nodes stops again, so what that row shows is how much the stop depends on small changes to the circuit, not a fault of the model. The stop comes and goes with changes that move no figure, as it did with the 10.01 pF load, and only the combs have kept it away in every run so far. Both resistors are used well inside their range (0.21 V and 0.14 V across them at 0.3 uA), and no node of the chip was found without a DC path apart from the tie cell of the operating-point fault below, so no schematic change is made. `mdump` after the failed run wrote nothing, so the singular matrix itself was not seen. The instrumented models and the bisection decks stay out of the repository.
 
 The same search found a separate fault in main's operating point, described in "main: operating point lost at the sequencer's tie cell".
 
@@ -108,7 +109,7 @@ These two benches were not changed here. The tie-cell hint does not apply to the
 
 ## Left open
 
-- The NaN is not traced to the entry of the r3_cmc stamp that makes the matrix singular, so the combs stay. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped.
+- The NaN is not traced to a device or to a node, so the combs stay. The next step is to dump the matrix of the failing Newton iteration, which needs a build of ngspice that can do it. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped.
 - main is at about 85 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take most of the accepted points.
 - The first run keeps the 19-interval far-edge comb, because the edge is not known before it. It is a fifth of the iterations.
 - Samples 11 to 30 at tt and samples 3 to 30 at slow_cold and fast_hot were not run with the new deck.
