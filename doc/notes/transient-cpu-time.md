@@ -28,7 +28,7 @@ The NaN is not traced to a single device evaluation. What was established:
 
 - Why one NaN stops the run. ngspice evaluates every OSDI model (PSP103 and r3_cmc here) at the last Newton iterate, and after a failed step it retries from that iterate instead of the last accepted solution (osdiload.c and dctran.c in the ngspice sources). Only the built-in VBIC of the npn13G2 predicts from its own state. So once an iterate holds NaN, every retry reads it, down to a step of 3e-19 s. The npn13G2 named in the error, and the temperature limiter of earlier reports, are only the first devices to read the NaN.
 - What comes first. With `set ngdebug`, the failing step shows a zero pivot in KLU's refactorization, and then the full factorization finds the matrix singular (numerical rank 155 to 460 of 4478 equations) and names an inner node of one of grove_ea's rhigh bias resistors (`xea.xrp.nr1#i1` or `xea.xrn.nr1#i2`), the first column in KLU's order that it cannot pivot. Only after that are the node voltages NaN. Sparse 1.3 in place of KLU stops at the same time point.
-- No device is pushed far out of range. A copy of PSP103 compiled with OpenVAF that prints any terminal voltage above 20 V, or any current or charge above 1e10, printed nothing up to the stop. The same check in r3_cmc was not conclusive, because a print placed in its body-current macro never appeared at all. Single PSP103, rhigh and rppd devices gave finite currents at every combination of terminal voltages from -1 kV to 1 kV.
+- No device is pushed far out of range. A copy of PSP103 compiled with OpenVAF that prints any terminal voltage above 20 V, or any current or charge above 1e10, printed nothing up to the stop, and neither did a copy that prints any derivative of those currents and charges above 1e6 (in S or F). The same check in r3_cmc was not conclusive, because a print placed in its body-current macro never appeared at all. Single PSP103, rhigh and rppd devices gave finite currents at every combination of terminal voltages from -1 kV to 1 kV.
 - No device or block was found to cause it. We bisected on two runs that stop reproducibly within 25 s: mismatch sample 3 without breakpoints, which stops at 15.0196 us (19.6 ns after the edge, at the far phase edge), and the nominal tt run with Gear, `trtol=14` and no breakpoints, which stops at 7.5006 us (0.6 ns after the edge). Each change below was made in the first run only.
 
 | change | sample 3, trapezoidal | tt, Gear, `trtol=14` |
