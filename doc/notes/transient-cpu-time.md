@@ -109,7 +109,7 @@ These two benches were not changed here. The tie-cell hint does not apply to the
 
 ## Left open
 
-- The NaN is not traced to a device or to a node, so the combs stay. The next step is to dump the matrix of the failing Newton iteration, which needs a build of ngspice that can do it. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped.
+- The NaN is not traced to a device or to a node, so the combs stay. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped. The next step is to see the matrix of the failing Newton iteration, which `mdump` did not give once the run had stopped.
 - main is at about 85 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take most of the accepted points.
 - The first run keeps the 19-interval far-edge comb, because the edge is not known before it. It is a fifth of the iterations.
 - Samples 11 to 30 at tt and samples 3 to 30 at slow_cold and fast_hot were not run with the new deck.
