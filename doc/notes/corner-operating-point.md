@@ -54,7 +54,7 @@ Every run passed its state check (vref inside 0.55 to 0.65 V, ok high, fast unde
 
 ## Mismatch samples
 
-The core bench's 30 samples (`signoff sim signoff/grove.toml core --corner tt,slow_cold,fast_hot -j 2`) give a figure in 89 of 90 runs. Sample 21 at slow_cold does not: the sweep reaches -20 C, but the `op` after it diverges and falls through every stepping method, and the run then spends several minutes in the transient operating point before it stops. A second run of all 30 samples failed at the same sample. The dvbe sigma over 30 samples is 0.594 mV at tt and 0.718 mV at fast_hot, against the project's 0.63 mV.
+On the revised core and amplifier (grove_core-cascode-bias.md, tc-fast-hot.md), `signoff sim signoff/grove.toml core --corner tt,slow_cold,fast_hot --samples 30 -j 2` gave a figure in 83 of 90 runs. All 30 samples at tt converge (dvbe sigma 0.585 mV, the row's figure, which signoff judges at tt). At slow_cold samples 12 and one other fail the operating point after the corner start and end in a failed transient operating point. At fast_hot five samples (1, 9, 20, 24 and 28) converge to a state with fast high, which the state check refuses: the sequencer's done state rests on nodesets alone in a static bench, and with mismatch at ff and 85 C Newton lands in the other state of its latches. The dvbe sigma over the samples that gave a figure is 0.50 mV at slow_cold and 0.75 mV at fast_hot, where the spread of Vbe grows with absolute temperature.
 
 ## Not run
 

@@ -11,3 +11,5 @@ The constant 1 on sync0_reg's D input is a `sg13g2_tiehi` cell (x_37_ in build/g
 ## Fix
 
 tb/inc/seq_done.inc, which only main includes, sets `.nodeset v(xgrove.xseq.x_37_.net1)=0`. With it, the nominal tt run and samples 1 to 5 reach both operating points by plain Newton, without gmin or source stepping (`signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2`, schematic). The static benches converge without the hint, as reported in "Operating point at slow_cold and fast_hot".
+
+The nodeset writer now keeps the nearest-rail hint of every sequencer node again (`tools/raw_nodeset.tcl ... hint`) and drops the inner nodes of the clock generator only, so this node is hinted twice with the same level. The hint in tb/inc/seq_done.inc stays, because it is the one that main needs and it does not depend on the typical run that writes build/state/seq_done.inc.
