@@ -29,8 +29,9 @@ cload vref 0 10p
 
 * The core switch and the start-up pull-down turn the mirrors on within the
 * first microsecond after enable, and steps of 1 ns there still reach NaN. We
-* place a breakpoint every 0.2 ns from 20 us to 21 us.
-vwindow window 0 pulse(0 0.001 20u 0.2n 0.2n 0.2n 0.8n 1250)
+* place a breakpoint every 0.5 ns from 20 us to 21 us, which ran clean at all
+* three corners with less than half the points of a 0.2 ns spacing.
+vwindow window 0 pulse(0 0.001 20u 0.5n 0.5n 0.5n 2n 500)
 rwindow window 0 1k
 
 .include inc/ok_edge_guard.inc
@@ -40,46 +41,28 @@ set num_threads=1
 save v(vref) v(xgrove.ok) v(xgrove.fast) v(supply) i(vsupply)
 + @n.xgrove.xea.xmnt.nsg13_lv_nmos[ids]
 
-tran 50n 1.42m
-
-* state at the end: ok high, filter bypass released, supply current in range
-let last = length(time) - 1
-let half = vecmax(v(supply)) / 2
-let end_s = time[last]
-let ok_end = v(xgrove.ok)[last]
-let fast_end = v(xgrove.fast)[last]
-let supply_ua = -i(vsupply)[last] * 1e6
-let released = (ok_end gt half) and (fast_end lt 0.1) and (supply_ua gt 4) and (supply_ua lt 16)
-if end_s lt 1.419e-3
-  echo "wrong state: the transient stopped at $&end_s s"
+* The guard oscillator is an XSPICE device, so ngspice lowers trtol to 1 for
+* the whole circuit. We use the usual 7, except from 19 us to 21.5 us, where
+* the enable window keeps 1. The step is capped at 250 ns, as in main.
+set xtrtol=7
+stop when time > 19u
+tran 50n 1.4m 0 250n
+let pause_s = time[length(time) - 1]
+if pause_s lt 19u
+  echo "wrong state: the transient stopped at $&pause_s s, before enable"
   quit 1
 end
-if released eq 0
-  echo "wrong state: ok $&ok_end V, fast $&fast_end V, supply current $&supply_ua uA at the end"
+unset xtrtol
+delete all
+stop when time > 21.5u
+resume
+let pause_s = time[length(time) - 1]
+if pause_s lt 21.5u
+  echo "wrong state: the transient stopped at $&pause_s s, in the enable window"
   quit 1
 end
-
-* final value over 10 chopping periods
-meas tran vref_end avg v(vref) from=1.37m to=1.42m
-
-* Times from the enable edge. Each is that of the last sample on the wrong
-* side, so it is early by at most one step (50 ns).
-let outside = abs(v(vref) - vref_end) gt 0.005 * vref_end
-let settle_ms = (vecmax(time * outside) - 20e-6) * 1e3
-let ok_ms = (vecmax(time * (v(xgrove.ok) lt half)) - 20e-6) * 1e3
-let release_ms = (vecmax(time * (v(xgrove.fast) gt half)) - 20e-6) * 1e3
-
-* amplifier tail current and largest output once ok has first risen
-meas tran ok_first when v(xgrove.ok)=half rise=1
-meas tran tail_first find @n.xgrove.xea.xmnt.nsg13_lv_nmos[ids] when v(xgrove.ok)=half rise=1
-meas tran vref_top max v(vref) from=$&ok_first to=1.42m
-let tail_ua = tail_first * 1e6
-echo "settle_ms = $&settle_ms"
-echo "ok_ms = $&ok_ms"
-echo "release_ms = $&release_ms"
-echo "tail_ua = $&tail_ua"
-echo "vref_peak_v = $&vref_top"
-echo "vref_final_v = $&vref_end"
-echo "supply_ua = $&supply_ua"
+set xtrtol=7
+let start_s = 20u
+.include inc/start_release.inc
 .endc
 .end

@@ -36,46 +36,19 @@ set num_threads=1
 save v(vref) v(xgrove.ok) v(xgrove.fast) v(supply) i(vsupply)
 + @n.xgrove.xea.xmnt.nsg13_lv_nmos[ids]
 
-tran 50n 1.4m
-
-* state at the end: ok high, filter bypass released, supply current in range
-let last = length(time) - 1
-let half = vecmax(v(supply)) / 2
-let ok_end = v(xgrove.ok)[last]
-let fast_end = v(xgrove.fast)[last]
-let supply_ua = -i(vsupply)[last] * 1e6
-let released = (ok_end gt half) and (fast_end lt 0.1) and (supply_ua gt 4) and (supply_ua lt 16)
-let end_s = time[last]
-if end_s lt 1.399e-3
-  echo "wrong state: the transient stopped at $&end_s s"
+* The guard oscillator is an XSPICE device, so ngspice lowers trtol to 1 for
+* the whole circuit. We keep 1 for the supply ramp, where a fast_hot run at 7
+* stopped with a timestep too small at 1.2 us, and go back to the usual 7 once
+* the supply is up. The step is capped at 250 ns, as in main.
+stop when time > 10u
+tran 50n 1.4m 0 250n
+let ramp_end = time[length(time) - 1]
+if ramp_end lt 10u
+  echo "wrong state: the transient stopped at $&ramp_end s, during the supply ramp"
   quit 1
 end
-if released eq 0
-  echo "wrong state: ok $&ok_end V, fast $&fast_end V, supply current $&supply_ua uA at the end"
-  quit 1
-end
-
-* final value over 10 chopping periods
-meas tran vref_end avg v(vref) from=1.35m to=1.4m
-
-* Each time is that of the last sample on the wrong side, so it is early by at
-* most one step (50 ns).
-let outside = abs(v(vref) - vref_end) gt 0.005 * vref_end
-let settle_ms = vecmax(time * outside) * 1e3
-let ok_ms = vecmax(time * (v(xgrove.ok) lt half)) * 1e3
-let release_ms = vecmax(time * (v(xgrove.fast) gt half)) * 1e3
-
-* amplifier tail current and largest output once ok has first risen
-meas tran ok_first when v(xgrove.ok)=half rise=1
-meas tran tail_first find @n.xgrove.xea.xmnt.nsg13_lv_nmos[ids] when v(xgrove.ok)=half rise=1
-meas tran vref_top max v(vref) from=$&ok_first to=1.4m
-let tail_ua = tail_first * 1e6
-echo "settle_ms = $&settle_ms"
-echo "ok_ms = $&ok_ms"
-echo "release_ms = $&release_ms"
-echo "tail_ua = $&tail_ua"
-echo "vref_peak_v = $&vref_top"
-echo "vref_final_v = $&vref_end"
-echo "supply_ua = $&supply_ua"
+set xtrtol=7
+let start_s = 0
+.include inc/start_release.inc
 .endc
 .end
