@@ -1,7 +1,7 @@
 * Start benches from the counting sequencer to the figures; needs start_s and a paused transient
 * The deck pauses its transient while the sequencer counts (fast high) and sets
-* start_s to the time the start begins. We resume to the release, change to the
-* lean clock-edge comb, record 20 more chopping periods and take the figures.
+* start_s to the time the start begins. We resume to the release, record 20
+* more chopping periods and take the figures.
 
 * sequencer counting
 let half = vecmax(v(supply)) / 2
@@ -23,28 +23,29 @@ if fast_now gt half
   quit 1
 end
 
-* With the sequencer done, the lean comb of clock_breakpoints_seq_done.inc is
-* enough. It is written here again because alter needs the vector.
-alter @vtick[pwl] = [ 0 0 0.25n 0.001 0.5n 0 0.75n 0.001 1n 0 1.25n 0.001 1.5n 0 1.75n 0.001
-+ 2n 0 2.25n 0.001 12n 0 13n 0.001 14n 0 15n 0.001 16n 0 17n 0.001
-+ 18n 0 19n 0.001 20n 0 21n 0.001 22n 0 23n 0.001 24n 0 25n 0.001
-+ 26n 0 27n 0.001 28n 0 29n 0.001 30n 0 31n 0.001 2500n 0 ]
+* The dense comb stays on. A slow_cold run with the lean comb of
+* clock_breakpoints_seq_done.inc from here stopped with a timestep too small
+* at the fourth clock edge after the release.
 let end_s = release_s + 100u
 delete all
 stop when time > $&end_s
 resume
 
-* state at the end: ok high, filter bypass released, supply current in range
+* state at the end: ok high, filter bypass released, mean supply current over
+* the last 10 chopping periods in range
 let last = length(time) - 1
 let stop_s = time[last]
-let ok_end = v(xgrove.ok)[last]
-let fast_end = v(xgrove.fast)[last]
-let supply_ua = -i(vsupply)[last] * 1e6
-let released = (ok_end gt half) and (fast_end lt 0.1) and (supply_ua gt 4) and (supply_ua lt 16)
 if stop_s lt end_s
   echo "wrong state: the transient stopped at $&stop_s s, before $&end_s s"
   quit 1
 end
+let ok_end = v(xgrove.ok)[last]
+let fast_end = v(xgrove.fast)[last]
+let final_from = end_s - 50u
+let before_from = end_s - 100u
+meas tran supply_mean avg i(vsupply) from=$&final_from to=$&end_s
+let supply_ua = -supply_mean * 1e6
+let released = (ok_end gt half) and (fast_end lt 0.1) and (supply_ua gt 4) and (supply_ua lt 16)
 if released eq 0
   echo "wrong state: ok $&ok_end V, fast $&fast_end V, supply current $&supply_ua uA at the end"
   quit 1
@@ -53,8 +54,6 @@ end
 * Final value over the last 10 chopping periods. The 10 periods before must
 * agree within a tenth of the settling band, and the output must have entered
 * the band before the final window, or the record is too short to judge.
-let final_from = end_s - 50u
-let before_from = end_s - 100u
 meas tran vref_end avg v(vref) from=$&final_from to=$&end_s
 meas tran vref_before avg v(vref) from=$&before_from to=$&final_from
 let outside = abs(v(vref) - vref_end) gt 0.005 * vref_end
