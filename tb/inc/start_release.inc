@@ -1,4 +1,4 @@
-* Start benches from the counting sequencer to the figures; needs start_s and a paused transient
+* Start benches from the counting sequencer to the figures (needs start_s and a paused transient)
 * The deck pauses its transient while the sequencer counts (fast high) and sets
 * start_s to the time the start begins. We resume to the release, record 20
 * more chopping periods and take the figures.
@@ -35,7 +35,10 @@ resume
 * the last 10 chopping periods in range
 let last = length(time) - 1
 let stop_s = time[last]
-if stop_s lt end_s
+
+* The stop time above is printed with six digits, so the pause can come up to
+* a few ns before end_s. A transient that broke off stops further back.
+if stop_s lt end_s - 0.1u
   echo "wrong state: the transient stopped at $&stop_s s, before $&end_s s"
   quit 1
 end
