@@ -1,7 +1,7 @@
 GROVE design review
 ===================
 
-The plan was reviewed before design work by reading and hand arithmetic, and a second reading added two more cases (P1 and P2). One more fault was found while the first circuit was simulated (D1). Each row names the failing case, how serious it is, the fix in the circuit, and the run that covers it with that run's result now. The results come from the signoff sim runs listed in the README, on the schematic netlists.
+The plan was reviewed before design work by reading and hand arithmetic, and a second reading added two more cases (P1 and P2). One more fault was found while the first circuit was simulated (D1). F1 to F8 come from a review of the first circuit and V1 to V4 from a reading of the revised plan. Each row names the failing case, how serious it is, the fix in the circuit, and the run that covers it with that run's result now. The results come from the signoff sim runs listed in the README, on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Mirror devices of 1000 um2 (W 20 um, L 50 um), amplifier load of L 60 um, filter output capacitor 44 pF with the slow mode at 1.16 kHz at fast_hot.
      - noise (three corners), with the largest contributors printed
-     - noise 29.5 uVrms at tt (limit 40), open at slow_cold and fast_hot
+     - noise 27.3, 25.7 and 31.6 uVrms at tt, slow_cold and fast_hot (limit 40)
    * - R5
      - Static-clock benches leave the sequencer's state, and so the filter bypass, to the operating point.
      - serious
      - Every static-clock bench starts from nodesets of the done state (every flip-flop node) and prints v(fast) and the supply current.
      - fast_noise, fast_psrr, fast_stab_core, fast_stab_buf; tc prints fast_v
-     - fast_v 0.1 uV at tt on every static-clock bench, open at slow_cold and fast_hot, where the operating point fails; every bench now checks ok, fast, vref and the supply current before it prints
+     - fast_v under 5 uV on every static-clock bench at tt, slow_cold and fast_hot; every bench now checks ok, fast, vref and the supply current before it prints
    * - R6
      - Below diode turn-on va and vb both equal I R2, so a start-up that releases on any current can leave the core in the dead band.
      - serious
@@ -54,19 +54,19 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Power-down by a series switch in the mirror sources. The start-up pulls vg only through two thick-oxide switches over a current limit, and no thin-oxide gate sits on vg.
      - startup_leak (startup_off); tc at fast_hot
-     - startup_leak met: 0.0012, 0.0011 and 0.0031 nA at tt, slow_cold and fast_hot; tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed)
+     - startup_leak met: 0.0012, 0.0011 and 0.0031 nA at tt, slow_cold and fast_hot; tc 7.8, 33.8 and 31.7 ppm/C at tt, slow_cold and fast_hot (limit 50)
    * - R8
      - Only the output device is cascoded, so A and B see vdd minus va, which moves 0.21 V over temperature.
      - serious
      - All three branches are cascoded from one bias referred to vdd, so every mirror drain sits about 0.28 V below vdd (see P1).
      - tc, psrr
-     - tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed); psrr 60.9 dB at tt (limit 40), open at slow_cold and fast_hot
+     - tc 7.8, 33.8 and 31.7 ppm/C at tt, slow_cold and fast_hot (limit 50); psrr 59.4, 58.8 and 62.4 dB at tt, slow_cold and fast_hot (limit 40)
    * - R9
      - A Miller-compensated buffer caps PSRR near 40 dB at 1 kHz.
      - serious
      - Indirect compensation to the split node of the input device with a 30 kohm zero resistor, GBW about 240 kHz.
      - psrr, pm_buf (stab_buf)
-     - psrr 60.9 dB at tt (limit 40), open at slow_cold and fast_hot; pm_buf 65.5 deg at tt
+     - psrr 59.4, 58.8 and 62.4 dB at tt, slow_cold and fast_hot (limit 40); pm_buf 65.5 deg at tt
    * - R10
      - en_n and the sequencer's reset had no driver.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Already in the first cut: one cascode bias referred to vdd for all three branches, so the mirror drains match whatever va and the tap voltage are.
      - tc, psrr
-     - tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed)
+     - tc 7.8, 33.8 and 31.7 ppm/C at tt, slow_cold and fast_hot (limit 50)
    * - P2
      - No row checks the trim codes, so a swapped trim bit or a short range passes every locked row.
      - serious
@@ -100,6 +100,78 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
    * - D1
      - The thin-oxide mirror gates draw 1 to 6 nA each of tunnelling current from vg, which the amplifier must supply as an input error outside the chopper (found in simulation, doc/notes/grove_core-gate-leakage.md).
      - serious
-     - None yet; the thick-oxide PMOS does not fit the 1.14 V supply. More amplifier gm or less gate area on vg come next.
+     - The amplifier's tail doubled (input gm about 31.5 uS), the bias copies on vgf cut from 250 to 40 um2, 51 pF of MIM at vg to hold the crossover, and R1 shortened by 1.2 % to centre the slope (doc/notes/tc-fast-hot.md).
      - tc at every corner
-     - tc 38.6 ppm/C at tt and 5.3 at slow_cold (limit 50), 109.3 at fast_hot (missed)
+     - tc 7.8, 33.8 and 31.7 ppm/C at tt, slow_cold and fast_hot (limit 50)
+   * - F1
+     - The ripple figure integrated a one-point vector named like the node, so it read a constant.
+     - serious
+     - tb/inc/ripple.inc names its results apart from the nodes, takes the window's mean out and prints the 200 kHz component from in-phase and quadrature sums (doc/notes/main-ripple-constant.md).
+     - ripple (main, 30 samples, three corners); tests/tools/ripple.test (100 uV sine, twice that, quadrature with 100 and 400 kHz, constant, missing node, short run)
+     - tests/tools/ripple.test 6 of 6 pass; ripple 0.94 to 11.5 uV over 30 samples at tt, 0.71 to 4.8 and 0.54 to 33.5 uV at slow_cold and fast_hot, where three samples give no figure (open)
+   * - F2
+     - The start-up's vg-gated sink held ok low at the running current, and its unlimited pull-down dragged vg far below its running level.
+     - serious
+     - Revised grove_startup: replica against a fixed always-on threshold, hysteresis as a fraction of that threshold, vg pulled only through two thick-oxide switches over a current limit of about 1 uA (doc/notes/grove_startup-revision.md).
+     - settle, settle_enable, vref_peak_v and vref_final_v (startup, enable); ok high in the state check of every static bench
+     - startup and enable met settle at tt and fast_hot on the revised core (0.380 and 0.287 ms, enable 0.321 and 0.232 ms); slow_cold gave no figure there; outside CI
+   * - F3
+     - The core and amplifier cascode biases are I times R drops, so the cascodes leave saturation at slow_cold and the mirror loses margin at fast_hot.
+     - serious
+     - The cascode gates of the core come from MCB, a diode copy of the mirror device at about 2.8 times its current density, and the amplifier's from MPC (a copy of its current sources) and a stack of three load units; the cascodes are long with their wells on their sources, and ML2C is gone (doc/notes/grove_core-cascode-bias.md, doc/notes/grove_ea-cascode-bias.md).
+     - core_headroom and ea_headroom (core bench, vds minus vdss of every mirror device, current source, load and cascode)
+     - core_headroom 86.9, 62.9 and 120.4 mV, ea_headroom 88.1, 78.5 and 74.7 mV at tt, slow_cold and fast_hot (limit 50 mV); smallest over 30 samples at tt 73 and 69 mV
+   * - F4
+     - No operating point at slow_cold or fast_hot, and no bench noticed.
+     - serious
+     - npn13G2 self-heating off (selft=0) in grove_core and grove_startup, which removes the fast_hot divergence; below 27 C the benches start from a dc temp sweep out of 27 C (tb/inc/corner_start.inc, cause still open, doc/notes/corner-operating-point.md).
+     - every row at every corner
+     - every row gives a figure at tt, slow_cold and fast_hot; three of 90 ripple samples at the corners still fail their operating point
+   * - F5
+     - The start-up comparator node floated during the supply ramp, so ok could rise with the core off.
+     - serious
+     - A weak always-on pull-down on the comparator node in the revised grove_startup.
+     - settle at every corner; tb/blocks/startup_ramp.sp (static clock, by hand)
+     - one kick at every corner in tb/blocks/startup_ramp.sp; settle met at tt and fast_hot
+   * - F6
+     - A fallback that converges to a wrong state raises no error, so its figure would pass.
+     - serious
+     - Every bench checks the state it reached before it prints (doc/notes/bench-state-checks.md), and main and the start-up benches check that each transient reached its end.
+     - the state checks, on every run
+     - A run in a wrong state stops with its state printed and no figure: at the crossings ss_hot and ff_hot_low the failed operating points stopped that way (make crossings).
+   * - F7
+     - The mirror gates' tunnelling current into vg is an unchopped offset at ff and 85 C.
+     - serious
+     - As D1: the amplifier's tail doubled (input gm about 31.5 uS), the bias copies on vgf cut to 40 um2, 51 pF of MIM at vg, and R1 shortened to centre the slope between the corners (doc/notes/tc-fast-hot.md).
+     - tc at every corner
+     - tc 7.8, 33.8 and 31.7 ppm/C at tt, slow_cold and fast_hot (limit 50); the 30 ppm/C stretch is missed at slow_cold and fast_hot
+   * - F8
+     - Notes and README said more than the decks did, and the kit's install path was named in files.
+     - serious
+     - Notes and README were brought to what the decks do, one trim span is given, and the kit is found through $PDK_ROOT only.
+     - the README's commands run by CI (make test); a newcomer's run of the README was not done
+     - make test runs the README's test command in CI
+   * - V1
+     - The bias low-pass made the amplifier's tail current lag vg by hundreds of microseconds after a start.
+     - serious
+     - MBY bypasses the bias rhigh while fast is high (doc/notes/grove_core-bias-bypass.md).
+     - tail_ua printed by startup and enable when ok rises; settle and settle_enable
+     - tail current when ok rises 1.94 uA (tt) and 2.11 uA (fast_hot) after a ramp; after enable 0.022 uA at tt on the revised core, not yet explained
+   * - V2
+     - ngspice holds .ic only in a transient's operating point, so .ic cannot set the sequencer's done state for .ac and .noise.
+     - minor
+     - The static benches set the done state with .nodeset on the sequencer's and clock generator's nodes, written by make from short runs (tools/raw_nodeset.tcl).
+     - fast_noise, fast_psrr, fast_stab_core, fast_stab_buf
+     - fast under 5 uV on every static bench at tt, slow_cold and fast_hot
+   * - V3
+     - No continuation gave .noise and .ac an operating point at the corners.
+     - serious
+     - As F4: self-heating off for fast_hot, and at the cold corners a dc temp sweep that sets the analog hints before each bench's own operating point.
+     - noise, psrr, pm_core, pm_buf at every corner
+     - noise, psrr, pm_core and pm_buf give figures at every corner and meet their rows: psrr 59.4, 58.8 and 62.4 dB, pm_core 74.3, 72.0 and 76.8 deg, pm_buf 65.9, 67.5 and 64.5 deg
+   * - V4
+     - Mirror and amplifier thermal noise put fast_hot at the noise limit.
+     - serious
+     - The amplifier's current doubled for D1; the mirror branches were not resized, because the noise row holds at fast_hot without it.
+     - noise at fast_hot, with the largest contributors printed
+     - noise 27.3, 25.7 and 31.6 uVrms at tt, slow_cold and fast_hot (limit 40; the 30 uV stretch is missed at fast_hot)

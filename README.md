@@ -14,44 +14,70 @@ A current-mode (Banba) core sums a PTAT and a CTAT current in three cascoded PMO
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet) and from `signoff sim signoff/grove.toml BENCH --corner CORNER` runs of the committed benches, with the default 30 samples where a row has samples. Rows marked open are in `signoff/pending` with their reasons. No figure here comes from the model, which is not built yet.
+All figures come from the schematic netlists (the layout is not finished) and from `signoff sim signoff/grove.toml BENCH --corner CORNER` runs of the committed benches, with 30 samples where a row has samples. Rows marked open are in `signoff/pending` with their reasons. No figure here comes from the model, which is not built yet.
 
-| Row | Limit | Figure | Corner | From | Run | Status |
+| Row | Limit | tt | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| vref_typ | 0.597 to 0.603 V | 0.5995 V | tt | schematic | main | met |
-| idd | 12 uA at most | 7.92 uA | tt | schematic | main | met |
-| vref | 0.585 to 0.615 V | 0.5995 V at tt, no figure at slow_cold and fast_hot (operating point fails) | every | schematic | main | open |
-| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.470 % over 30 samples | tt, 30 samples | schematic | main | met |
-| ripple | 100 uV peak | 1.39 uV at the nominal tt run, 0.79 to 14.6 uV over 30 samples at tt, no figure at slow_cold and fast_hot | every, 30 samples | schematic | main | open |
-| tc | 50 ppm/C | 38.6 (tt), 5.3 (slow_cold), 109.3 (fast_hot) | every, trimmed at 27 C | schematic | tc | missed at fast_hot |
-| noise | 40 uVrms | 29.5 uVrms at tt, no figure at slow_cold and fast_hot | every | schematic, .noise estimate | noise | open |
-| psrr | 40 dB at 1 kHz | 60.9 dB at tt | every | schematic | psrr | open |
-| pm_core | 50 deg | 78.8 deg at tt (crossover 39.6 kHz) | every | schematic | stab_core | open |
-| pm_buf | 50 deg | 65.5 deg at tt (crossover 241 kHz) | every | schematic | stab_buf | open |
-| settle | 1 ms | 0.366 ms (tt), 0.468 ms (slow_cold), fast_hot ran out of its 90 minutes | every | schematic | startup (signoff/grove_start.toml, not in CI) | open |
-| settle_enable | 1 ms | 0.330 ms (tt), slow_cold and fast_hot not run | every | schematic | enable (signoff/grove_start.toml, not in CI) | open |
-| startup_final, enable_final (project) | 0.585 to 0.615 V | 0.5993 V (tt) and 0.6036 V (slow_cold) after a ramp, 0.5993 V (tt) after enable | every | schematic | startup, enable | open at the corners not run |
+| vref_typ | 0.597 to 0.603 V | 0.59965 V | | | main | met |
+| idd | 12 uA at most | 10.19 uA | | | main | met |
+| vref | 0.585 to 0.615 V | 0.59965 V | 0.6015 V | 0.5961 V | main | met |
+| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.445 % over 30 samples | | | main | met |
+| ripple | 100 uV peak | 1.19 uV, 0.94 to 11.5 uV over 30 samples | 0.96 uV; 0.71 to 4.8 uV over 28 samples, samples 10 and 12 give no figure (operating point) | 12.6 uV; 0.54 to 33.5 uV over 29 samples, sample 9 gives no figure (operating point) | main | open (a sample without a figure) |
+| tc | 50 ppm/C | 7.8 | 33.8 | 31.7 | tc | met |
+| tc_stretch | 30 ppm/C | 7.8 | 33.8 | 31.7 | tc | missed at slow_cold and fast_hot (stretch, gates nothing) |
+| noise | 40 uVrms | 27.3 | 25.7 | 31.6 | noise (.noise estimate) | met |
+| noise_stretch | 30 uVrms | 27.3 | 25.7 | 31.6 | noise | missed at fast_hot (stretch) |
+| psrr | 40 dB at 1 kHz | 59.4 dB | 58.8 dB | 62.4 dB | psrr | met |
+| pm_core | 50 deg | 74.3 deg | 72.0 deg | 76.8 deg | stab_core | met |
+| pm_buf | 50 deg | 65.9 deg | 67.5 deg | 64.5 deg | stab_buf | met |
+| settle | 1 ms | 0.380 ms | no figure (time limit) | 0.287 ms | startup (signoff/grove_start.toml, not in CI) | open |
+| settle_enable | 1 ms | 0.321 ms | no figure (operating point) | 0.232 ms | enable (signoff/grove_start.toml, not in CI) | open |
+| startup_final, enable_final (project) | 0.585 to 0.615 V | 0.5993 V, 0.5993 V | no figure | 0.5949 V, 0.5949 V | startup, enable | open at slow_cold |
 | model, logic_* | | not built | | | | open |
-| trim range and steps (project) | -3.4 to -3.0 %, 2.6 to 3.0 %, steps 0.3 to 0.5 %, none out of order | -3.36 %, +2.94 %, 0.419 to 0.420 % (tt); -3.35 %, +2.93 %, 0.418 to 0.419 % (slow_cold); -3.36 %, +2.94 %, 0.419 to 0.422 % (fast_hot) | every | schematic | trim | met |
-| dvbe_sigma (project) | 0.63 mV | 0.594 mV over 30 samples | tt, 30 samples | schematic | core | met |
-| startup_leak (project) | 0.3 nA | 0.0012 (tt), 0.0011 (slow_cold), 0.0031 nA (fast_hot) | every | schematic | startup_off | met |
-| fast_* and core_crossover (project) | 0.1 V, 50 kHz | 0.1 uV of fast on every static bench and 39.6 kHz at tt | every | schematic | noise, psrr, stab_core, stab_buf | open at the corners |
+| core_crossover (project) | 50 kHz | 39.7 kHz | 45.0 kHz | 34.2 kHz | stab_core | met |
+| fast_* (project) | 0.1 V | under 5 uV of fast on every static bench at every corner | | | noise, psrr, stab_core, stab_buf | met |
+| trim rows (project) | -3.4 to -3.0 %, 2.6 to 3.0 %, steps 0.3 to 0.5 %, none out of order | -3.36 %, +2.94 %, 0.419 to 0.420 % | -3.35 %, +2.93 %, 0.419 % | -3.36 %, +2.94 %, 0.420 to 0.422 % | trim | met |
+| dvbe_sigma (project) | 0.63 mV | 0.585 mV over 30 samples | | | core | met |
+| core_headroom, ea_headroom (project) | 50 mV | 86.9, 88.1 mV | 62.9, 78.5 mV | 120.4, 74.7 mV | core | met |
+| ok_running (project) | 0.9 of the supply | 0.99991 | 0.99992 | 0.99983 | core | met |
+| startup_leak (project) | 0.3 nA | 0.0012 nA | 0.0011 nA | 0.0031 nA | startup_off | met |
 
-The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. With that flicker left in, the tt figure is 69.7 uVrms. The bench prints its largest contributors: the core mirror devices B and O (17.1 and 11.0 uVrms), the filter's second resistor (7.8 uVrms) and R1 (6.8 uVrms).
+Rows that the lock judges at tt only (vref_typ, idd, spread, dvbe_sigma) were not run at the other corners, except dvbe_sigma, whose 30 samples give 0.50 mV at slow_cold and 0.75 mV at fast_hot (28 and 25 samples gave a figure, doc/notes/corner-operating-point.md). The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. The bench prints its largest contributors.
 
-The reference starts from a 10 us supply ramp and from enable with one kick of the start-up, with the clock running (tb/startup.sp and tb/enable.sp, `signoff sim signoff/grove_start.toml startup --corner CORNER`). These two benches record 1.4 ms each and took 80 to 88 minutes of CPU a run on a loaded machine (about 55 minutes alone), so they sit in their own configuration, `signoff/grove_start.toml`, which includes `signoff/grove.toml` and is not run in CI. Their figures:
+The reference starts from a 10 us supply ramp and from enable with one kick of the start-up, with the clock running (tb/startup.sp and tb/enable.sp, `signoff sim signoff/grove_start.toml startup enable --corner CORNER`). Each run records until 100 us after the sequencer releases the filter bypass and takes 18 to 23 minutes of CPU, so the two benches sit in `signoff/grove_start.toml`, outside CI. On the revised core, tt and fast_hot ran clean: ok rose at 55.1 and 29.9 us after the ramp, settle was 0.380 and 0.287 ms, and the largest vref after ok was 0.959 and 0.888 V (the buffer's excursion, doc/notes/grove_buf-start.md, listed in `signoff/pending`). After enable, settle was 0.321 and 0.232 ms. At slow_cold the startup run did not finish within its limit and the enable run's operating point failed; on the earlier core both met their rows there (0.446 and 0.400 ms). The amplifier tail current printed when ok rises after enable was 0.022 uA at tt on the revised core, against 1.39 uA on the earlier one, which has not been looked into yet.
 
-| Figure | startup, tt | startup, slow_cold | enable, tt |
-|---|---|---|---|
-| ok rises | 37.4 us | 51.6 us | 2.0 us after enable |
-| amplifier tail current when ok rises | 0.95 uA | 0.92 uA | 1.40 uA |
-| filter bypass released | 0.523 ms | 0.538 ms | 0.488 ms after enable |
-| settle (within 0.5 % of final) | 0.366 ms | 0.468 ms | 0.330 ms after enable |
-| final vref | 0.5993 V | 0.6036 V | 0.5993 V |
-| largest vref after ok rises | 0.961 V | 0.911 V | 0.941 V |
-| supply current at the end | 7.84 uA | 6.91 uA | 7.84 uA |
+## Crossings
 
-The fast_hot start did not finish within its 90 minutes, and enable was not run at slow_cold or fast_hot. The largest vref is a single excursion of about 15 us just after ok rises, while the tap is still below the buffer's input range (doc/notes/grove_buf-start.md); it is listed in `signoff/pending`.
+The lock's three corners pair slow transistors with cold and fast with hot. `make crossings` runs the shortest bench of each block once at the other pairings that the specification's ranges allow, from `signoff/grove_crossings.toml` (which adds these corners and the block benches of `tb/blocks/` to `signoff/grove.toml`), and writes the table below from that run's `spec/values.csv`. It is not part of CI. The block rows in that configuration take their limits from the plan's budgets (10 to 30 ns of dead time, 96 cycles of fast, a tap path under 50 kohm, 70 dB of filter loss at 200 kHz, 0.3 % at the bypass release).
+
+| Corner | MOS | Supply | Temperature | rppd, rhigh, MIM, HBT |
+|---|---|---|---|---|
+| ss_hot | ss | 1.14 V | 85 C | wcs |
+| ff_cold | ff | 1.14 V | -20 C | bcs |
+| ff_hot_low | ff | 1.14 V | 85 C | bcs |
+| ss_cold_bcs | ss | 1.14 V | -20 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
+
+<!-- crossings begin -->
+| Row | Unit | ss_hot | ff_cold | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| trim_low | % | -3.33029 | -3.38748 | -3.36185 | -3.38795 | -3.32684 |
+| trim_high | % | 2.91469 | 2.96347 | 2.93979 | 2.96442 | 2.90893 |
+| trim_step_min | % | 0.416173 | 0.423166 | 0.419575 | 0.423466 | 0.414991 |
+| trim_step_max | % | 0.416481 | 0.424094 | 0.421397 | 0.423559 | 0.41789 |
+| trim_order |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| startup_leak | nA | 0.00131022 | 0.00108104 | 0.00267339 | 0.00108047 | 0.00307701 |
+| clkgen_dead_12 | ns | 27.84 | 13.19 | 17.1 | 19.58 | 15.57 |
+| clkgen_dead_21 | ns | 27.78 | 13.37 | 17.28 | 19.56 | 15.51 |
+| seq_cycles_ok |  | 96.0004 | 96.0004 | 96.0002 | 96.0004 | 96.0002 |
+| seq_cycles_en |  | 96.00034 | 96.0003 | 96.0003 | 96.00036 | 96.00028 |
+| tapsel_path | kohm | 21.5025 | 11.5972 | 10.6357 | 29.4806 | 8.92532 |
+| filter_attenuation | dB | 83.77442 | 75.62421 | 71.43161 | 75.62425 | 83.77438 |
+| filter_release | % | 0.003756003 | 0.01703941 | 0.02202043 | 0.01340359 | 0.01330501 |
+| buf_pm | deg | 61.6604 | 65.7342 | 62.1249 | 63.57 | 67.6835 |
+<!-- crossings end -->
+
+The table above was written by `make crossings` on the revised core. At ss_hot and ff_hot_low (85 C at 1.14 V) the operating point of the whole-chip static benches (core, noise, psrr, stab_core, stab_buf) fails, so those benches give no figure there and their rows are missing from the table; trim, which starts at 27 C and sweeps to the corner's temperature, gives figures there. At ff_cold, ss_cold_bcs and ff_hot_wcs the static benches converge. In that run the two seq rows asked for exactly 96 while the bench measures 96.0002 to 96.0004 periods, and buf_off (0.013 mV) was refused for its unit; both rows were corrected afterwards and not run again. The gaps are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -83,7 +109,7 @@ make test
 | grove_seq | rtl/grove_seq.sv | clk en ok fast vdd vss |
 | grove | spice/grove.spice | vdd vss en clk trim0 trim1 trim2 trim3 vref |
 
-The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.25 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. grove_core takes fast, which bypasses that rhigh during a start so that the biases follow vg (doc/notes/grove_core-bias-bypass.md). grove_startup gives okb as well as ok, and okb drives the buffer's en_n, so the output is held at vss until the reference has started (doc/notes/grove_buf-start.md). The sequencer is mapped to the kit's standard cells by `flow/grove_seq.tcl` (run by `yosys -c`) and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
+The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.3 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. grove_core takes fast, which bypasses that rhigh during a start so that the biases follow vg (doc/notes/grove_core-bias-bypass.md). grove_startup gives okb as well as ok, and okb drives the buffer's en_n, so the output is held at vss until the reference has started (doc/notes/grove_buf-start.md). The sequencer is mapped to the kit's standard cells by `flow/grove_seq.tcl` (run by `yosys -c`) and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
 
 Trim code 8 (trim3 high) is the untrimmed mid code. The trim spans -3.2 % to +2.8 % of 0.6 V in 0.4 % steps.
 
@@ -91,21 +117,21 @@ Trim code 8 (trim3 high) is the untrimmed mid code. The trim spans -3.2 % to +2.
 
 Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice`, feeds the supply through 10 ohm and the clock through 1 kohm with 2 ns edges, and loads vref with 10 pF. Benches that hold the clock static start from the sequencer's done state and print v(fast) and the supply current. Block benches that were used to size each cell are under `tb/blocks/` and are not part of the sign-off.
 
-| Bench | What it runs | Figures | CPU time at tt |
+| Bench | What it runs | Figures | CPU time (tt, slow_cold, fast_hot) |
 |---|---|---|---|
-| main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it, with breakpoints at every clock edge | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean taken out) | 280 s (a mismatch sample) |
-| tc | trim search at 27 C, then -20 to 85 C by temperature sweeps from 27 C, clock held low | tc_ppm, trim_code, slope_ppm | 85 s |
-| noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl | noise_uvrms, noise_with_flicker_uvrms | 8 s |
-| psrr | .ac on the supply | psrr_db at 1 kHz, 100 Hz and 10 kHz | 7 s |
-| stab_core | Middlebrook double injection at the amplifier output | pm_deg, fc_khz | 9 s |
-| stab_buf | the same at the buffer's feedback input, 10 pF load | pm_deg, fc_khz | 9 s |
-| trim | all 16 codes, each solved at 27 C and carried to the corner's temperature by a sweep | trim_low_pct, trim_high_pct, step_min_pct, step_max_pct, out_of_order | 47 s |
-| core | operating point, 30 samples for the bipolar matching | dvbe_mv, vb_minus_va_mv | 5 s |
-| tests/tools/ripple.test | the ripple measurement (tb/inc/ripple.inc) on signals with a known answer, a missing node and a short run | | under 1 s, in `make check-tools` |
+| main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it, with breakpoints at the clock edges | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean taken out) | about 100 s a run at each corner (doc/notes/transient-cpu-time.md) |
+| tc | trim search at 27 C, then -20 to 85 C by temperature sweeps from 27 C, clock held low | tc_ppm, trim_code, slope_ppm | 208 s for the three corners |
+| noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl | noise_uvrms, noise_with_flicker_uvrms | 41 s for the three corners |
+| psrr | .ac on the supply | psrr_db at 1 kHz, 100 Hz and 10 kHz | 33 s for the three corners |
+| stab_core | Middlebrook double injection at the amplifier output | pm_deg, fc_khz | 33 s for the three corners |
+| stab_buf | the same at the buffer's feedback input, 10 pF load | pm_deg, fc_khz | 37 s for the three corners |
+| trim | all 16 codes, each solved at 27 C and carried to the corner's temperature by a sweep | trim_low_pct, trim_high_pct, step_min_pct, step_max_pct, out_of_order | 245 s for the three corners |
+| core | operating point, 30 samples at tt for the bipolar matching | dvbe_mv, vb_minus_va_mv, core_margin_mv, ea_margin_mv, ok_fraction | 34 s for the three corners, 5 to 20 s a sample |
 | startup_off | grove_startup alone, released, vg held | vg_leak_na | under 1 s |
-| startup, enable | 1.4 ms from a supply ramp or an enable edge, clock running, in signoff/grove_start.toml (not in CI) | settle_ms, ok_ms, release_ms, tail_ua, vref_peak_v, vref_final_v, supply_ua | 80 and 87 min on a loaded machine, about 55 min alone (doc/notes/startup-timestep.md) |
+| startup, enable | from a supply ramp or an enable edge to 100 us after the filter bypass is released, clock running, in signoff/grove_start.toml (not in CI) | settle_ms, ok_ms, release_ms, tail_ua, vref_peak_v, vref_final_v, supply_ua | 18 to 23 min a run |
+| tests/tools/*.test | the ripple measurement (tb/inc/ripple.inc), the noise report, the netlist writer and the crossings table writer, each on inputs with a known answer and on missing or garbled ones | | seconds, in `make check-tools` |
 
-Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. The times are the user CPU time of one `signoff sim` run at tt, one ngspice thread a run. At slow_cold and fast_hot the operating point of every bench except tc and trim still fails, and such a run stops after 100 to 265 s of CPU (main 104 s, noise 191 and 264 s).
+Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. Below 27 C the static benches and main reach their corner from a `dc temp` sweep out of 27 C (tb/inc/corner_start.inc, doc/notes/corner-operating-point.md). The times are the user CPU time of `signoff sim` runs with one ngspice thread a run, on a machine shared with other runs, so they are upper figures.
 
 ## Layout of the repository
 
