@@ -20,6 +20,9 @@ yosys opt_clean -purge
 
 # flops named after their outputs (done_reg, sync0_reg, ...) for .ic in benches
 yosys rename -wire -suffix _reg t:sg13g2_dfrbp*
+
+# the tie cell keeps one name, because the benches give its inner node a hint
+yosys rename -enumerate -pattern tie_hi% t:sg13g2_tiehi
 yosys check -assert
 yosys stat -liberty $liberty
 

@@ -1,12 +1,15 @@
 // Start-up sequencer. After reset it holds fast high for 96 clock cycles,
 // which bypasses the output filter while the reference settles, and then
-// drops fast for good. Reset is asserted at once while en or ok is low and
-// released on a clock edge through a two-flop synchroniser.
+// drops fast for good. follow is high for the first 64 of those cycles, while
+// the buffer output copies its input, so the buffer takes over well before the
+// bypass ends. Reset is asserted at once while en or ok is low and released on
+// a clock edge through a two-flop synchroniser.
 module grove_seq (
     input  logic clk,
     input  logic en,
     input  logic ok,
-    output logic fast
+    output logic fast,
+    output logic follow
 );
 
     localparam int unsigned FastCycles = 96;
@@ -42,5 +45,8 @@ module grove_seq (
     end
 
     assign fast = ~done;
+
+    // the count stops at 96, so bit 6 stays set once the hand-over is past
+    assign follow = ~count[6];
 
 endmodule

@@ -38,7 +38,8 @@ rwindow window 0 1k
 
 .control
 set num_threads=1
-save v(vref) v(xgrove.ok) v(xgrove.fast) v(supply) i(vsupply)
+save v(vref) v(xgrove.ok) v(xgrove.fast) v(xgrove.follow) v(xgrove.tap) v(xgrove.filt) v(supply) i(vsupply)
++ v(xgrove.vg) v(xgrove.iamp) v(xgrove.sense) v(xgrove.xcore.vgf)
 + @n.xgrove.xea.xmnt.nsg13_lv_nmos[ids]
 
 * The guard oscillator is an XSPICE device, so ngspice lowers trtol to 1 for

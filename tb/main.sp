@@ -123,14 +123,17 @@ if run_end lt 99.999e-6
 end
 let regulating = (vref_mean gt 0.55) and (vref_mean lt 0.65) and (idd gt 4) and (idd lt 16)
 let released = (ok_min gt supply_half) and (fast_max lt 0.1)
-if regulating and released
-  echo "vref = $&vref_mean"
-  echo "idd_ua = $&idd"
-else
+if (regulating and released) eq 0
   echo "wrong state: vref $&vref_mean V, supply current $&idd uA, ok down to $&ok_min V, fast up to $&fast_max V"
   quit 1
 end
 
+* The output must also have settled over the window. The ripple measurement
+* stops the run if its fitted line moves by more than 1 mV there, which is
+* 0.17 % of vref and a fifteenth of the vref row's half-width.
+set drift_limit_uv = 1000
 .include inc/ripple.inc
+echo "vref = $&vref_mean"
+echo "idd_ua = $&idd"
 .endc
 .end

@@ -15,7 +15,7 @@
 
 * clocks and enable
 xclkgen vdd vss en clk p1 p1b p2 p2b clko en_n grove_clkgen
-xseq clko en ok fast vdd vss grove_seq
+xseq clko en ok fast follow vdd vss grove_seq
 
 * reference core loop
 xcore vdd vss en_n vg va vb iamp ibuf sense t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 fast grove_core
@@ -25,7 +25,7 @@ xstartup vdd vss en vg sense ok okb grove_startup
 * trim, ripple filter and output
 xtapsel vdd vss t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 trim0 trim1 trim2 trim3 tap grove_tapsel
 xfilter vdd vss tap filt fast grove_filter
-xbuf vdd vss okb filt feedback vref ibuf grove_buf
+xbuf vdd vss okb filt feedback vref ibuf follow grove_buf
 
 .ends grove_buffer_loop
 

@@ -11,6 +11,7 @@ C {ipin.sym} -600 120 0 0 {name=p4 lab=inp}
 C {ipin.sym} -600 160 0 0 {name=p5 lab=inn}
 C {opin.sym} -600 200 0 0 {name=p6 lab=out}
 C {ipin.sym} -600 240 0 0 {name=p7 lab=ibias}
+C {ipin.sym} -600 280 0 0 {name=p8 lab=follow}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 l=40u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=mirror}
@@ -86,7 +87,7 @@ T {sink, upper half} 1290 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 560 0 0 {name=MSL l=8u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 530 0 1 {name=l49 lab=sink_mid}
 C {lab_pin.sym} 1180 560 0 0 {name=l50 lab=ibias}
-C {lab_pin.sym} 1220 590 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1220 590 0 1 {name=l51 lab=sink_foot}
 C {lab_pin.sym} 1220 560 0 1 {name=l52 lab=vss}
 T {sink, lower half, split length raises output resistance} 1290 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MDO l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -145,3 +146,39 @@ C {lab_pin.sym} 1780 -480 0 0 {name=l82 lab=en}
 C {lab_pin.sym} 1820 -450 0 1 {name=l83 lab=drive}
 C {lab_pin.sym} 1820 -480 0 1 {name=l84 lab=vdd}
 T {holds MO off while disabled, so the output does not rail on enable} 1890 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MSF l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 1 {name=l85 lab=sink_foot}
+C {lab_pin.sym} 1180 720 0 0 {name=l86 lab=follow_n}
+C {lab_pin.sym} 1220 750 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1220 720 0 1 {name=l88 lab=vss}
+T {sink off while following, so nothing loads the tap} 1290 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MFE l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 1 {name=l89 lab=out}
+C {lab_pin.sym} 2380 400 0 0 {name=l90 lab=en}
+C {lab_pin.sym} 2420 430 0 1 {name=l91 lab=follow_mid}
+C {lab_pin.sym} 2420 400 0 1 {name=l92 lab=vss}
+T {follow switch, open while disabled so MDO never reaches the filter} 2490 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 560 0 0 {name=MFF l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 530 0 1 {name=l93 lab=follow_mid}
+C {lab_pin.sym} 2380 560 0 0 {name=l94 lab=follow}
+C {lab_pin.sym} 2420 590 0 1 {name=l95 lab=inp}
+C {lab_pin.sym} 2420 560 0 1 {name=l96 lab=vss}
+T {follow switch, output copies the input below 0.65 V, about 20 kohm at slow_cold} 2490 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -480 0 0 {name=MDF l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 -510 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 2080 -480 0 0 {name=l98 lab=follow_n}
+C {lab_pin.sym} 2120 -450 0 1 {name=l99 lab=drive}
+C {lab_pin.sym} 2120 -480 0 1 {name=l100 lab=vdd}
+T {holds MO off while following; the first stage runs, so hand-over starts near balance} 2190 -500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -720 0 0 {name=MFP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -750 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 1180 -720 0 0 {name=l102 lab=follow}
+C {lab_pin.sym} 1220 -690 0 1 {name=l103 lab=follow_n}
+C {lab_pin.sym} 1220 -720 0 1 {name=l104 lab=vdd}
+T {follow inverter} 1290 -740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -720 0 0 {name=MFN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -750 0 1 {name=l105 lab=follow_n}
+C {lab_pin.sym} 1480 -720 0 0 {name=l106 lab=follow}
+C {lab_pin.sym} 1520 -690 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1520 -720 0 1 {name=l108 lab=vss}
+T {follow inverter} 1590 -740 0 0 0.2 0.2 {}

@@ -21,7 +21,7 @@ Vsupa supa 0 dc {vdd} ac 0
 Rsupa supa vdda 10
 Vmeasa vdda vddca 0
 Ibiasa vdda biasa {ibias}
-Xa vddca vss en_n inp fba outa biasa grove_buf
+Xa vddca vss en_n inp fba outa biasa vss grove_buf
 Cloada outa 0 10p
 Vinja fba outa dc 0 ac 1
 
@@ -29,7 +29,7 @@ Vinja fba outa dc 0 ac 1
 Vsupb supb 0 dc {vdd}
 Rsupb supb vddb 10
 Ibiasb vddb biasb {ibias}
-Xb vddb vss en_n inp fbb outb biasb grove_buf
+Xb vddb vss en_n inp fbb outb biasb vss grove_buf
 Cloadb outb 0 10p
 Vinjb fbb outb dc 0
 Iinjb 0 outb dc 0 ac 1
@@ -39,7 +39,7 @@ Vsupc supc 0 dc {vdd}
 Rsupc supc vddc 10
 Vmeasc vddc vddcc 0
 Ibiasc vddc biasc {ibias}
-Xc vddcc vss supc inp outc outc biasc grove_buf
+Xc vddcc vss supc inp outc outc biasc vss grove_buf
 Cloadc outc 0 10p
 
 .control

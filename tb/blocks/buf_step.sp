@@ -22,7 +22,7 @@ Vsupc supc 0 dc {vdd}
 Rsupc supc vddc 10
 Ibiasc vddc biasc {ibias}
 Venc enc 0 pwl(0 0 10u 0 10.002u {vdd} 100u {vdd} 100.002u 0)
-Xc vddc vss enc inp outc outc biasc grove_buf
+Xc vddc vss enc inp outc outc biasc vss grove_buf
 Cloadc outc 0 10p
 
 * copy d: inp at 0 V from 10 us, steps back to vin at 100 us
@@ -30,7 +30,7 @@ Vsupd supd 0 dc {vdd}
 Rsupd supd vddd 10
 Ibiasd vddd biasd {ibias}
 Vind inpd 0 pwl(0 {vin} 10u {vin} 10.002u 0 100u 0 100.002u {vin})
-Xd vddd vss en_n inpd outd outd biasd grove_buf
+Xd vddd vss en_n inpd outd outd biasd vss grove_buf
 Cloadd outd 0 10p
 
 * copy e: 10 mV input step at 100 us
@@ -38,14 +38,14 @@ Vsupe supe 0 dc {vdd}
 Rsupe supe vdde 10
 Ibiase vdde biase {ibias}
 Vine inpe 0 pwl(0 {vin-0.01} 100u {vin-0.01} 100.002u {vin})
-Xe vdde vss en_n inpe oute oute biase grove_buf
+Xe vdde vss en_n inpe oute oute biase vss grove_buf
 Cloade oute 0 10p
 
 * copy f: 0.1 uA load step at 100 us
 Vsupf supf 0 dc {vdd}
 Rsupf supf vddf 10
 Ibiasf vddf biasf {ibias}
-Xf vddf vss en_n inp outf outf biasf grove_buf
+Xf vddf vss en_n inp outf outf biasf vss grove_buf
 Cloadf outf 0 10p
 Iloadf outf 0 pwl(0 0 100u 0 100.002u 0.1u)
 

@@ -56,7 +56,7 @@ vtick_async tick_async 0 pwl(0 0 20.4995u 0 20.4996u 0.001 20.4997u 0 20.4998u 0
 + 530.5032u 0.001 530.5033u 0 530.5034u 0.001 530.5035u 0)
 rtick_async tick_async 0 1k
 
-xseq clk en ok fast vdd 0 grove_seq
+xseq clk en ok fast follow vdd 0 grove_seq
 cfast fast 0 10f
 
 * Done state for run 2: Q and both latch loops of done_reg, sync0_reg and sync1_reg.

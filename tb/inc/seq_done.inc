@@ -5,4 +5,4 @@
 * Tie cell of sync0's D input: its inner node (the gate of the pull-up) is held
 * only by a diode-connected NMOS and gate leakage, about 60 mV at tt. Without a
 * hint the operating point diverges to NaN.
-.nodeset v(xgrove.xseq.x_37_.net1)=0
+.nodeset v(xgrove.xseq.xtie_hi0.net1)=0

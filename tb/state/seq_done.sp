@@ -10,7 +10,7 @@ vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 vok ok 0 {vdd}
 vclock clko 0 0
-xseq clko en ok fast vdd 0 grove_seq
+xseq clko en ok fast follow vdd 0 grove_seq
 
 * count 96 and done: Q and both latch loops of every flop
 .ic v(xseq.done)={vdd} v(xseq.xdone_reg.net5)={vdd} v(xseq.xdone_reg.net1)=0 v(xseq.xdone_reg.net2)=0 v(xseq.xdone_reg.net4)={vdd} v(xseq.xdone_reg.net6)=0

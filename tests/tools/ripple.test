@@ -55,4 +55,29 @@ test ripple-short {a run that ends before 100 us fails and prints no figure} -bo
     list [expr {$status != 0}] $figure
 } -result {1 {}}
 
+test ripple-ramp {a settling ramp of -8 V/s alone reads zero, not 2a / (2 pi 200 kHz)} -body {
+    lassign [ripple ramp] status figure
+    list $status [expr {$figure < 0.1}]
+} -result {0 1}
+
+test ripple-ramp-sine {100 uV at 200 kHz on the same ramp reads 100 uV} -body {
+    lassign [ripple ramp_sine] status figure
+    list $status [near $figure 100 1]
+} -result {0 1}
+
+test ripple-drift {1.5 mV of falling drift over the window fails a 1 mV limit} -body {
+    lassign [ripple drift] status figure
+    list [expr {$status != 0}] $figure
+} -result {1 {}}
+
+test ripple-rising {1.5 mV of rising drift fails as well} -body {
+    lassign [ripple rising] status figure
+    list [expr {$status != 0}] $figure
+} -result {1 {}}
+
+test ripple-no-limit {a deck that sets no drift limit fails and prints no figure} -body {
+    lassign [ripple nolimit] status figure
+    list [expr {$status != 0}] $figure
+} -result {1 {}}
+
 cleanupTests

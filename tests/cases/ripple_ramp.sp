@@ -1,0 +1,12 @@
+* ripple measurement case: a settling ramp of -8 V/s alone, 400 uV over the window
+vsig vref 0 pwl(0 0.6004 100u 0.5996)
+* uneven time steps, as in a chopped bench
+vuneven uneven 0 pulse(0 1 0.37u 0.11u 0.23u 0.9u 3.7u)
+runeven uneven 0 1k
+
+.control
+set drift_limit_uv = 1000
+tran 50n 100u
+.include ../../tb/inc/ripple.inc
+.endc
+.end

@@ -1,0 +1,12 @@
+* ripple measurement case: 100 uV at 200 kHz on a ramp of -8 V/s
+bsig vref 0 v=0.6004 - 8 * time + 100u * sin(2 * pi * 200k * time)
+* uneven time steps, as in a chopped bench
+vuneven uneven 0 pulse(0 1 0.37u 0.11u 0.23u 0.9u 3.7u)
+runeven uneven 0 1k
+
+.control
+set drift_limit_uv = 1000
+tran 50n 100u
+.include ../../tb/inc/ripple.inc
+.endc
+.end
