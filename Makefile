@@ -67,6 +67,17 @@ clean:
 
 .PHONY: all check-tools signoff test clean crossings
 
+# grove_seq on the stock OpenROAD flow, routed under build/flow
+
+FLOW_RESULT := build/flow/results/ihp-sg13g2/grove_seq/base/6_final.odb
+
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): rtl/grove_seq.sv flow/run_flow.sh $(wildcard flow/orfs/*)
+	flow/run_flow.sh
+
+.PHONY: flow
+
 # Operating-point hints for the logic: the full chip only converges with every
 # flip-flop and clock-driver node given a level
 
