@@ -31,3 +31,73 @@ For instance `xseq` the lines are:
 and the same for `sync0`/`xsync0_reg` and `sync1`/`xsync1_reg`. Inside the cell,
 net5 is the slave node (equal to Q), net1 and net2 its complements, net4 the
 master output and net6 its complement.
+
+## Place and route
+
+`make flow` runs `flow/run_flow.sh`, which takes `rtl/grove_seq.sv` through the
+stock ORFS flow (platform ihp-sg13g2, configuration in `flow/orfs`) from
+synthesis to the final report, on one thread and from an empty `build/flow`
+each time. The target depends on the RTL and the flow files, so a change to
+either reruns the whole flow. None of its output is committed.
+
+The bench `logic_flow` in `signoff/grove.toml` runs `make flow` and then
+`flow/flow_figures.tcl`, which reads the routed database, its SDC and its SPEF
+into OpenSTA with both Liberty corners and prints the worst setup and hold
+slack over the two corners and the router's violations. Any missing file or
+empty report stops it with an error, so the rows get no value rather than a
+zero.
+
+### Floorplan
+
+The die is 96.0 by 98.28 um with a core of 60.48 by 60.48 um (16 rows). The
+routed block holds 41 cells (10 flip-flops, 3 clock buffers and 5 buffers
+from repair) at 22 % utilisation, and the rest of the core is fill. The core
+is that large because of the stock power grid. It puts a ring on TopMetal1 and
+TopMetal2 in the 17.5 um margin, and its TopMetal1 stripes (pitch 75.6 um,
+offset 13.6 um) need a core about 54 um wide or more. A 44.6 um core stopped
+the grid with PDN-0185. A smaller block would need a grid of our own.
+
+The platform's routing tracks miss the cell grid, so `flow/orfs/make_tracks.tcl`
+sets a pitch of 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and the
+global router gets a layer adjustment of 0.3. Fill cells are the plain
+sg13g2_fill cells without decaps, and they are placed before detailed routing
+so that the router sees them.
+
+### Constraints and corners
+
+| Item | Setting |
+|---|---|
+| Clock period | 100 ns on clk (the chip runs it at 5 us) |
+| Uncertainty | 0.2 ns setup, 0.05 ns hold |
+| Derate | 0.95 early and 1.05 late, cells and nets, in the SDC |
+| en, ok | asynchronous, at most 50 ns to the reset pins, no hold check |
+| fast, follow | 50 ns output budget, 10 fF load |
+| Inputs | driven by sg13g2_buf_4 |
+| Slow corner | sg13g2_stdcell_slow_1p08V_125C |
+| Fast corner | sg13g2_stdcell_fast_1p32V_m40C |
+
+The Liberty files are the PDK's own (`libs.ref/sg13g2_stdcell/lib`), which
+are a newer release than the copies in the ORFS platform folder. The chip's
+range (1.14 to 1.32 V, -20 to 85 C) lies inside the two corners. Both corners
+share the one SPEF that the flow extracts with its own OpenRCX rules.
+
+The Liberty fanout limit of 8 also binds the clock tree, so the tree is built
+with clusters of 8 sinks and buffers 100 um apart. Repair in the clock tree
+step is skipped, and the step's Tcl hook instead reads the SDC again with the
+clock propagated, repairs setup and hold with a 0.1 ns hold margin and
+legalises the placement. That repair adds one hold buffer.
+
+### Results
+
+| Figure | Value | Where |
+|---|---|---|
+| setup_slack_ns | 48.858 | slow, clk to the output fast (50 ns budget) |
+| hold_slack_ns | 0.125 | fast, done flip-flop D |
+| route_violations | 0 | 0 router DRC markers, 0 antenna violations |
+| Longest register path | 1.48 ns | slow, to count[6] (98.38 ns slack) |
+| Hold slack at slow | 0.372 ns | |
+
+The setup figure is set by the output budget, not by the logic. From an empty
+build folder the bench takes about 72 s of wall time and 78 s of CPU time
+(59 s user and 19 s system), most of it in the flow. The figures do not move
+between runs.
