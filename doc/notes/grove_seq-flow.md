@@ -50,8 +50,8 @@ zero.
 ### Floorplan
 
 The die is 96.0 by 98.28 um with a core of 60.48 by 60.48 um (16 rows). The
-routed block holds 41 cells (10 flip-flops, 3 clock buffers and 5 buffers
-from repair) at 22 % utilisation, and the rest of the core is fill. The core
+routed block holds 41 cells (10 flip-flops, 3 clock buffers, 4 port buffers
+and 1 hold delay cell) at 22 % utilisation, and the rest of the core is fill. The core
 is that large because of the stock power grid. It puts a ring on TopMetal1 and
 TopMetal2 in the 17.5 um margin, and its TopMetal1 stripes (pitch 75.6 um,
 offset 13.6 um) need a core about 54 um wide or more. A 44.6 um core stopped
@@ -85,7 +85,8 @@ The Liberty fanout limit of 8 also binds the clock tree, so the tree is built
 with clusters of 8 sinks and buffers 100 um apart. Repair in the clock tree
 step is skipped, and the step's Tcl hook instead reads the SDC again with the
 clock propagated, repairs setup and hold with a 0.1 ns hold margin and
-legalises the placement. That repair adds one hold buffer.
+legalises the placement. That repair adds one delay cell, between the two
+synchroniser stages.
 
 ### Results
 
