@@ -99,6 +99,6 @@ synchroniser stages.
 | Hold slack at slow | 0.372 ns | |
 
 The setup figure is set by the output budget, not by the logic. From an empty
-build folder the bench takes about 72 s of wall time and 78 s of CPU time
-(59 s user and 19 s system), most of it in the flow. The figures do not move
+build folder the bench takes 66 to 72 s of wall time and 71 to 78 s of CPU
+time (53 to 59 s user, 17 to 19 s system), almost all of it in the flow. The figures do not move
 between runs.
