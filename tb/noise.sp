@@ -32,10 +32,12 @@ set num_threads=1
 op
 .include inc/state_check.inc
 
-* per-source integrals for the noise report
+* per-source densities for the FM figures, integrals for the noise report
 noise v(vref) vsupply dec 20 10 10k 1
-setplot noise2
 set filetype=ascii
+setplot noise1
+write noise_density.raw
+setplot noise2
 write noise.raw
 .endc
 .end
