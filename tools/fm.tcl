@@ -148,6 +148,7 @@ proc interpolate {frequencies densities f} {
 proc number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
+
 set k0p 20.0
 set deviation 10.0
 while {[string match -* [lindex $argv 0]]} {
