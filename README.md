@@ -121,7 +121,7 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 |---|---|---|---|
 | main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it, with breakpoints at the clock edges | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean taken out) | about 100 s a run at each corner (doc/notes/transient-cpu-time.md) |
 | tc | trim search at 27 C, then -20 to 85 C by temperature sweeps from 27 C, clock held low | tc_ppm, trim_code, slope_ppm | 208 s for the three corners |
-| noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl | noise_uvrms, noise_with_flicker_uvrms | 41 s for the three corners |
+| noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl and tools/fm.tcl (supply pushing gain 20 MHz/V, 10 kHz deviation) | noise_uvrms, noise_with_flicker_uvrms, fm_hz, snr_db, phase_noise_1khz_dbc | 41 s for the three corners before the FM figures, 11 s at tt with them |
 | psrr | .ac on the supply | psrr_db at 1 kHz, 100 Hz and 10 kHz | 33 s for the three corners |
 | stab_core | Middlebrook double injection at the amplifier output | pm_deg, fc_khz | 33 s for the three corners |
 | stab_buf | the same at the buffer's feedback input, 10 pF load | pm_deg, fc_khz | 37 s for the three corners |
@@ -129,7 +129,7 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 | core | operating point, 30 samples at tt for the bipolar matching | dvbe_mv, vb_minus_va_mv, core_margin_mv, ea_margin_mv, ok_fraction | 34 s for the three corners, 5 to 20 s a sample |
 | startup_off | grove_startup alone, released, vg held | vg_leak_na | under 1 s |
 | startup, enable | from a supply ramp or an enable edge to 100 us after the filter bypass is released, clock running, in signoff/grove_start.toml (not in CI) | settle_ms, ok_ms, release_ms, tail_ua, vref_peak_v, vref_final_v, supply_ua | 18 to 23 min a run |
-| tests/tools/*.test | the ripple measurement (tb/inc/ripple.inc), the noise report, the netlist writer and the crossings table writer, each on inputs with a known answer and on missing or garbled ones | | seconds, in `make check-tools` |
+| tests/tools/*.test | the ripple measurement (tb/inc/ripple.inc), the noise report, the FM figures, the netlist writer and the crossings table writer, each on inputs with a known answer and on missing or garbled ones | | seconds, in `make check-tools` |
 
 Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. Below 27 C the static benches and main reach their corner from a `dc temp` sweep out of 27 C (tb/inc/corner_start.inc, doc/notes/corner-operating-point.md). The times are the user CPU time of `signoff sim` runs with one ngspice thread a run, on a machine shared with other runs, so they are upper figures.
 
