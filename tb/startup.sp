@@ -40,12 +40,17 @@ save v(vref) v(xgrove.ok) v(xgrove.fast) v(xgrove.follow) v(xgrove.tap) v(xgrove
 * The guard oscillator is an XSPICE device, so ngspice lowers trtol to 1 for
 * the whole circuit. We keep 1 for the supply ramp, where a fast_hot run at 7
 * stopped with a timestep too small at 1.2 us, and go back to the usual 7 once
-* the supply is up. The step is capped at 250 ns, as in main.
+* the supply is up. The step is capped at 250 ns, as in main. A transient that
+* stopped early leaves the time empty, which compares false, so the check
+* tests for success.
 stop when time > 10u
 tran 50n 1.4m 0 250n
-let ramp_end = time[length(time) - 1]
-if ramp_end lt 10u
-  echo "wrong state: the transient stopped at $&ramp_end s, during the supply ramp"
+let ramp_done = 0
+if time[length(time) - 1] ge 10u
+  let ramp_done = 1
+end
+if ramp_done eq 0
+  echo "wrong state: the transient stopped during the supply ramp"
   quit 1
 end
 set xtrtol=7

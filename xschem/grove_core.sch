@@ -196,11 +196,17 @@ C {lab_pin.sym} 920 1270 0 1 {name=l91 lab=vdds}
 C {lab_pin.sym} 920 1300 0 1 {name=l92 lab=vdd}
 T {cascode bias reference, as MIA} 940 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MSE l=50u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1330 0 1 {name=l93 lab=sense}
+C {lab_pin.sym} 1220 1330 0 1 {name=l93 lab=cse}
 C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=vg}
 C {lab_pin.sym} 1220 1270 0 1 {name=l95 lab=vdds}
 C {lab_pin.sym} 1220 1300 0 1 {name=l96 lab=vdd}
 T {unfiltered, for the start-up replica; size kept for its threshold} 1240 1340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=CSE l=10u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1330 0 1 {name=l133 lab=sense}
+C {lab_pin.sym} 1780 1300 0 0 {name=l134 lab=vcas}
+C {lab_pin.sym} 1820 1270 0 1 {name=l135 lab=cse}
+C {lab_pin.sym} 1820 1300 0 1 {name=l136 lab=cse}
+T {cascode as CA: sense carries current only once vcas has arrived, as the branches do} 1840 1340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=MND l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1270 0 1 {name=l97 lab=nb}
 C {lab_pin.sym} 1480 1300 0 0 {name=l98 lab=nb}

@@ -13,7 +13,7 @@
 .nodeset v(xgrove.xcore.vgf)={start_vgf} v(xgrove.xcore.vcas)={start_vcas} v(xgrove.xcore.ca)={start_ca} v(xgrove.xcore.cb)={start_cb} v(xgrove.xcore.co)={start_co}
 .nodeset v(xgrove.xea.pbias)={start_pbias} v(xgrove.xea.pcas)={start_pcas} v(xgrove.xea.ncas)={start_ncas} v(xgrove.xea.nd)={start_nd} v(xgrove.xea.tail)={start_tail}
 .nodeset v(xgrove.xea.a1)={start_a1} v(xgrove.xea.a2)={start_a2} v(xgrove.xea.f1)={start_f1} v(xgrove.xea.f2)={start_f2}
-.nodeset v(xgrove.iamp)={start_iamp} v(xgrove.xcore.nb)={start_nb} v(xgrove.ok)={vdd} v(xgrove.xstartup.cmp)={vdd} v(xgrove.xstartup.okb)=0 v(xgrove.xstartup.col)={start_col} v(xgrove.sense)={start_sense}
+.nodeset v(xgrove.iamp)={start_iamp} v(xgrove.xcore.nb)={start_nb} v(xgrove.ok)={vdd} v(xgrove.xstartup.cmp)={vdd} v(xgrove.okb)=0 v(xgrove.xstartup.col)={start_col} v(xgrove.sense)={start_sense}
 .nodeset v(xgrove.tap)={start_tap} v(xgrove.filt)={start_filt} v(vref)={start_vref}
 .nodeset v(xgrove.p1)=0 v(xgrove.p1b)={vdd} v(xgrove.p2)={vdd} v(xgrove.p2b)=0 v(xgrove.clko)=0 v(xgrove.en_n)=0 v(xgrove.fast)=0 v(xgrove.follow)=0 v(xgrove.xbuf.follow_n)={vdd}
 .nodeset v(xgrove.xbuf.drive)={start_drive} v(xgrove.xbuf.mirror)={start_mirror} v(xgrove.xbuf.tail)={start_buf_tail} v(xgrove.xbuf.split_p)={start_split_p} v(xgrove.xbuf.split_n)={start_split_n}

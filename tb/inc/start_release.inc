@@ -13,7 +13,7 @@ if fast_now lt half
   quit 1
 end
 echo "part: start, to $&pause_s s"
-rusage totiter traniter tranpoints trancuriters totcputime
+rusage trantime tranpoints totiter traniter
 
 * buffer hand-over: follow falls 64 cycles after the reset is released
 delete all
@@ -27,7 +27,7 @@ if (follow_now gt half) or (fast_now lt half)
   quit 1
 end
 echo "part: follow, to $&handover_s s"
-rusage totiter traniter tranpoints trancuriters totcputime
+rusage trantime tranpoints totiter traniter
 
 * Tap, filter and output over the last chopping period before the hand-over.
 * While the buffer follows, nothing loads the tap, so both should be near zero.
@@ -48,7 +48,7 @@ if fast_now gt half
   quit 1
 end
 echo "part: hand-over to release, to $&release_s s"
-rusage totiter traniter tranpoints trancuriters totcputime
+rusage trantime tranpoints totiter traniter
 
 * Final value. The filter has no DC load, so once its bypass is open it settles
 * to the mean of the tap, and the output sits the buffer's offset above that.
@@ -85,7 +85,7 @@ while (inside eq 0) and (part_count lt 8)
   end
 end
 echo "part: after release, $&part_count parts of 50 us, to $&end_s s"
-rusage totiter traniter tranpoints trancuriters totcputime
+rusage trantime tranpoints totiter traniter
 if inside eq 0
   echo "wrong state: the output mean $&vref_end V is still outside 0.25 % of $&vref_final V at $&end_s s"
   quit 1
