@@ -56,16 +56,27 @@ test: all check-tools
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := core noise psrr stab_core stab_buf trim startup_off clkgen seq tapsel filter buf
 
+# main and the ramp start at 85 C on 1.14 V, where the lock's corners do not reach
+HOT_LOW_CORNERS := ss_hot ff_hot_low
+HOT_LOW_BENCHES := main startup
+
 crossings: all
 	signoff sim signoff/grove_crossings.toml $(CROSSING_BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSING_CORNERS)) \
 	  --samples 0 -j 2 --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; \
+	signoff sim signoff/grove_crossings.toml $(HOT_LOW_BENCHES) --corner $(subst $(eval) ,$(comma),$(HOT_LOW_CORNERS)) \
+	  --samples 0 -j 4 --out build/signoff/crossings_hot_low >> build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; \
-	tclsh tools/crossings_table.tcl build/signoff/crossings/spec/values.csv README.md $(CROSSING_CORNERS) && exit $$status
+	{ cat build/signoff/crossings/spec/values.csv; tail -n +2 build/signoff/crossings_hot_low/spec/values.csv; } > build/crossings_values.csv && \
+	tclsh tools/crossings_table.tcl build/crossings_values.csv README.md $(CROSSING_CORNERS) && exit $$status
+
+# Clock 200 us after enable, and a 100 ns low pulse on en, at tt; the figures go into the README
+order: all
+	signoff sim signoff/grove_order.toml late_clock en_glitch --corner tt -j 2 --out build/signoff/order
 
 clean:
 	rm -rf build
 
-.PHONY: all check-tools signoff test clean crossings
+.PHONY: all check-tools signoff test clean crossings order
 
 # grove_seq on the stock OpenROAD flow, routed under build/flow
 

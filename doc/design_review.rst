@@ -1,7 +1,7 @@
 GROVE design review
 ===================
 
-The plan was reviewed before design work by reading and hand arithmetic, and a second reading added two more cases (P1 and P2). One more fault was found while the first circuit was simulated (D1). F1 to F8 come from a review of the first circuit and V1 to V4 from a reading of the revised plan. Each row names the failing case, how serious it is, the fix in the circuit, and the run that covers it with that run's result now. The results come from the signoff sim runs listed in the README, on the schematic netlists.
+The plan was reviewed before design work by reading and hand arithmetic, and a second reading added two more cases (P1 and P2). One more fault was found while the first circuit was simulated (D1). F1 to F8 come from a review of the first circuit, V1 to V4 from a reading of the revised plan, C1 to C6 from a review of the corners work and E1 to E5 from a reading of the revised start plan. Each row names the failing case, how serious it is, the fix in the circuit, and the run that covers it with that run's result now. The results come from the signoff sim runs listed in the README, on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - MBY bypasses the bias rhigh while fast is high (doc/notes/grove_core-bias-bypass.md).
      - tail_ua printed by startup and enable when ok rises; settle and settle_enable
-     - tail current when ok rises 1.94 uA (tt) and 2.11 uA (fast_hot) after a ramp; after enable 0.022 uA at tt on the revised core, not yet explained
+     - tail current when ok rises is 0.81 to 0.86 of its final value at every corner after a ramp and after enable (C4)
    * - V2
      - ngspice holds .ic only in a transient's operating point, so .ic cannot set the sequencer's done state for .ac and .noise.
      - minor
@@ -175,3 +175,70 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - The amplifier's current doubled for D1; the mirror branches were not resized, because the noise row holds at fast_hot without it.
      - noise at fast_hot, with the largest contributors printed
      - noise 27.3, 25.7 and 31.6 uVrms at tt, slow_cold and fast_hot (limit 40; the 30 uV stretch is missed at fast_hot)
+   * - C1
+     - vref ran to 0.91 to 0.96 V for about 15 us after each start, because the buffer was released with its input below the NMOS pair's range.
+     - serious
+     - The buffer follows its input through a switch, with its output device and sink off, until a second sequencer output (follow, 64 of the 96 cycles) hands over (doc/notes/grove_buf-start.md).
+     - startup_peak, enable_peak (0.63 V at most) at every corner
+     - largest vref 0.5991 (tt), 0.6005 (slow_cold) and 0.5946 V (fast_hot) after a ramp, the same within 0.2 mV after enable: met
+   * - C2
+     - The settle rows were judged outside CI, and not at slow_cold.
+     - serious
+     - startup and enable are in signoff/grove.toml at every corner. The enable bench reaches the disabled state from a supply ramp (doc/notes/enable-disabled-state.md). The iterations of each part are printed; a lighter comb stopped while the sequencer counted, so the dense one stays (doc/notes/transient-cpu-time.md).
+     - settle, settle_enable in CI
+     - settle 0.428, 0.535 and 0.423 ms, settle_enable 0.418, 0.523 and 0.413 ms at tt, slow_cold and fast_hot (limit 1 ms): met
+   * - C3
+     - Nothing showed regulation at 85 C on 1.14 V.
+     - serious
+     - main and the ramp start run there in make crossings; the operating-point hints on their real nodes let main converge there (doc/notes/crossings-hot-low.md).
+     - make crossings (ss_hot, ff_hot_low)
+     - main regulates at both (0.6030 and 0.5961 V); the static benches' operating point still fails there, and reached by a sweep the core shows CO and ML1C under their 50 mV headroom: open
+   * - C4
+     - The amplifier's tail carried 0.022 uA when ok rose after an enable.
+     - serious
+     - The start-up's sense copy is cascoded like the branches, so ok waits for the cascode bias (doc/notes/start-release-before-cascodes.md).
+     - startup_tail, enable_tail (0.5 at least) at every corner
+     - 0.81, 0.86 and 0.81 after a ramp, 0.81, 0.86 and 0.80 after enable: met
+   * - C5
+     - The ripple figure was the output's settling ramp.
+     - serious
+     - A line is fitted with the window's Fourier series and taken out, and main stops above 2 mV of drift over the window (doc/notes/main-ripple-ramp.md).
+     - ripple (30 samples, three corners); tests/tools/ripple.test with a ramp and a ramp plus a sine
+     - ripple.test 11 of 11; the ripple row's figures are in the README
+   * - C6
+     - Three of 90 main runs gave no figure.
+     - minor
+     - One operating-point hint named a node that does not exist, and ngspice dropped its whole line (doc/notes/nodeset-line-dropped.md).
+     - ripple over all 90 runs
+     - the three samples give figures by hand runs; the whole mismatch run is in the README
+   * - E1
+     - A follower with its sink on would drag the tap down through the bypass.
+     - serious
+     - The sink is off while the buffer follows, and the hand-over comes before fast falls.
+     - tap_filt_mv and filt_vref_mv printed just before the hand-over
+     - filter output minus vref 0.013 to 0.12 mV; tap minus filter output 1.25 to 3.86 mV against 1 mV aimed at, cause not found (handover_tap_error in signoff/pending)
+   * - E2
+     - The final-value check rejected good runs.
+     - serious
+     - The final value is the mean of the tap plus the buffer's offset, to which the filter settles once its bypass is open. The record goes on in 50 us parts until the output's own mean is within 0.25 % of it.
+     - a slow_cold start recorded to 2.5 ms, outside CI
+     - see the README's start section
+   * - E3
+     - The start benches add to CI time.
+     - minor
+     - The start benches come first in signoff/grove.toml, and the planted faults stay on short benches.
+     - the recorded CI time
+     - see the README
+   * - E4
+     - A late clock leaves the offset unchopped and fast high.
+     - minor
+     - None in the circuit; the behaviour is recorded.
+     - late_clock (make order), outside CI
+     - see the README
+   * - E5
+     - A 100 ns low pulse on en re-bypasses the filter.
+     - minor
+     - None yet; the behaviour is recorded.
+     - en_glitch (make order), outside CI
+     - see the README
+

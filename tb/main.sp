@@ -129,9 +129,11 @@ if (regulating and released) eq 0
 end
 
 * The output must also have settled over the window. The ripple measurement
-* stops the run if its fitted line moves by more than 1 mV there, which is
-* 0.17 % of vref and a fifteenth of the vref row's half-width.
-set drift_limit_uv = 1000
+* stops the run if its fitted line moves by more than 2 mV there, which is
+* less than one trim step and an eighth of the vref row's half-width. The
+* filter starts from the chopped mean of the first run, and at fast_hot its
+* slow mode still moves vref by about 0.4 mV over the window.
+set drift_limit_uv = 2000
 .include inc/ripple.inc
 echo "vref = $&vref_mean"
 echo "idd_ua = $&idd"

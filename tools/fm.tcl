@@ -67,30 +67,11 @@ proc read_density {path} {
 
 # A per-source entry is onoise_<device>.<model>_<source>; the bare
 # onoise_<device>.<model> lines are per-device sums and are left out.
-set models {nsg13_lv_nmos nsg13_lv_pmos nsg13_hv_nmos nsg13_hv_pmos qnpn13g2 nr1}
+source [file join [file dirname [info script]] noise_sources.tcl]
 
 # {device source}, {} for a per-device sum; anything else fails
 proc source_of {name} {
-    global models
-    set rest [string range $name 7 end]
-    set dot [string last . $rest]
-    set device [string range $rest 0 $dot]
-    set last [string range $rest [expr {$dot + 1}] end]
-    if {[regexp {^(r\w*?)_(thermal|1overf)$} $last -> resistor source]} {
-        return [list $device$resistor $source]
-    }
-    if {[regexp {^r\w*$} $last]} {
-        return {}
-    }
-    foreach model $models {
-        if {$last eq $model} {
-            return {}
-        }
-        if {[string match "${model}_*" $last]} {
-            return [list $device$model [string range $last [expr {[string length $model] + 1}] end]]
-        }
-    }
-    fail "unknown noise source $name"
+    return [noise_source $name [string range $name 7 end]]
 }
 
 # Power density S between two points taken as a power law, a straight line on

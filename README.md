@@ -44,7 +44,26 @@ All figures come from the schematic netlists (the layout is not finished) and fr
 
 Rows that the lock judges at tt only (vref_typ, idd, spread, dvbe_sigma) were not run at the other corners, except dvbe_sigma, whose 30 samples give 0.50 mV at slow_cold and 0.75 mV at fast_hot (28 and 25 samples gave a figure, doc/notes/corner-operating-point.md). The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. The bench prints its largest contributors.
 
-The reference starts from a 10 us supply ramp and from enable with one kick of the start-up, with the clock running (tb/startup.sp and tb/enable.sp, `signoff sim signoff/grove_start.toml startup enable --corner CORNER`). Each run records until 100 us after the sequencer releases the filter bypass and takes 18 to 23 minutes of CPU, so the two benches sit in `signoff/grove_start.toml`, outside CI. On the revised core, tt and fast_hot ran clean: ok rose at 55.1 and 29.9 us after the ramp, settle was 0.380 and 0.287 ms, and the largest vref after ok was 0.959 and 0.888 V (the buffer's excursion, doc/notes/grove_buf-start.md, listed in `signoff/pending`). After enable, settle was 0.321 and 0.232 ms. At slow_cold the startup run did not finish within its limit and the enable run's operating point failed; on the earlier core both met their rows there (0.446 and 0.400 ms). The amplifier tail current printed when ok rises after enable was 0.022 uA at tt on the revised core, against 1.39 uA on the earlier one, which has not been looked into yet.
+## Start-up
+
+The reference starts from a 10 us supply ramp and from enable on a steady supply, with the clock running (tb/startup.sp and tb/enable.sp, in the sign-off at every corner). The start-up pulls the mirror gates down until the replica diode carries current and raises ok. The sequencer then holds fast (the filter bypass) high for 96 clock cycles and follow high for the first 64 of them. While follow is high the buffer's output is joined to its input through a switch, with its output device and sink off, so vref follows the tap up and never overshoots it. At the hand-over the buffer's loop takes over, and the bypass still has 160 us to clear what the hand-over leaves (doc/notes/grove_buf-start.md).
+
+Each start bench records until 50 us after the bypass is released, and longer in 50 us parts (eight at most) until the output's mean over the last 50 us is within 0.25 % of the final value. The final value is the mean of the tap plus the buffer's offset over that window, because the filter has no DC load and settles to the mean of the tap once its bypass is open. Figures from `signoff sim signoff/grove.toml startup enable --corner tt,slow_cold,fast_hot`, schematic:
+
+| Figure | startup tt | startup slow_cold | startup fast_hot | enable tt | enable slow_cold | enable fast_hot |
+|---|---|---|---|---|---|---|
+| ok rises (ms after the start) | 0.0554 | 0.0818 | 0.0301 | 0.0450 | 0.0704 | 0.0220 |
+| hand-over (ms) | 0.3825 | 0.4075 | 0.3575 | 0.3725 | 0.3975 | 0.3475 |
+| bypass released (ms) | 0.5425 | 0.5675 | 0.5175 | 0.5325 | 0.5575 | 0.5075 |
+| settle, 0.5 % (ms) | 0.428 | 0.535 | 0.423 | 0.418 | 0.523 | 0.413 |
+| largest vref after ok (V) | 0.59907 | 0.60046 | 0.59456 | 0.59907 | 0.60030 | 0.59455 |
+| final value (V) | 0.59942 | 0.60172 | 0.59483 | 0.59942 | 0.60168 | 0.59483 |
+| tap minus filter output before the hand-over (mV) | 1.26 | 3.86 | 2.32 | 1.25 | 3.80 | 2.33 |
+| filter output minus vref before the hand-over (mV) | 0.013 | 0.031 | 0.121 | 0.013 | 0.031 | 0.121 |
+| tail current when ok rises, fraction of final | 0.807 | 0.857 | 0.810 | 0.806 | 0.859 | 0.799 |
+| record after the release (50 us parts) | 1 | 4 | 1 | 1 | 3 | 1 |
+
+The settle times are counted from the start of the ramp and from the enable edge. Each ends about 45 us after the hand-over, or, at slow_cold, within the release step. The tap sits 1.3 to 3.9 mV above the filter output just before the hand-over, more than the 1 mV aimed at, and the cause is not found yet (signoff/pending).
 
 ## Crossings
 
@@ -105,11 +124,11 @@ make test
 | grove_startup | xschem/grove_startup.sch | vdd vss en vg sense ok okb |
 | grove_tapsel | xschem/grove_tapsel.sch | vdd vss t0 .. t15 trim0 trim1 trim2 trim3 out |
 | grove_filter | xschem/grove_filter.sch | vdd vss in out fast |
-| grove_buf | xschem/grove_buf.sch | vdd vss en_n inp inn out ibias |
-| grove_seq | rtl/grove_seq.sv | clk en ok fast vdd vss |
+| grove_buf | xschem/grove_buf.sch | vdd vss en_n inp inn out ibias follow |
+| grove_seq | rtl/grove_seq.sv | clk en ok fast follow vdd vss |
 | grove | spice/grove.spice | vdd vss en clk trim0 trim1 trim2 trim3 vref |
 
-The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.3 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. grove_core takes fast, which bypasses that rhigh during a start so that the biases follow vg (doc/notes/grove_core-bias-bypass.md). grove_startup gives okb as well as ok, and okb drives the buffer's en_n, so the output is held at vss until the reference has started (doc/notes/grove_buf-start.md). The sequencer is mapped to the kit's standard cells by `flow/grove_seq.tcl` (run by `yosys -c`) and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
+The buffer's inverting input is a port (inn), which the top level ties to vref, so that the stab_buf bench can break the loop there (doc/notes/grove_buf-feedback-port.md). Each bias port (iamp into grove_ea, ibuf into grove_buf) carries about 0.3 uA from a PMOS copy in the core whose gate sees vg through its own rhigh and MIM low-pass. grove_core takes fast, which bypasses that rhigh during a start so that the biases follow vg (doc/notes/grove_core-bias-bypass.md). grove_startup gives okb as well as ok, and okb drives the buffer's en_n, so the output is held at vss until the reference has started. grove_seq gives follow as well as fast, and the buffer follows its input through a switch while follow is high (doc/notes/grove_buf-start.md). The start-up's sense copy in grove_core is cascoded like the branches, so ok rises only once the cascode bias has arrived (doc/notes/start-release-before-cascodes.md). The sequencer is mapped to the kit's standard cells by `flow/grove_seq.tcl` (run by `yosys -c`) and written as a SPICE subcircuit by `tools/verilog_to_spice.tcl`. Its operating point, and the clock generator's, need a level on every node, which `make` takes from short runs of `tb/state/*.sp` (doc/notes/operating-point-convergence.md).
 
 Trim code 8 (trim3 high) is the untrimmed mid code. The trim spans -3.2 % to +2.8 % of 0.6 V in 0.4 % steps.
 
@@ -119,7 +138,7 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 
 | Bench | What it runs | Figures | CPU time (tt, slow_cold, fast_hot) |
 |---|---|---|---|
-| main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it, with breakpoints at the clock edges | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean taken out) | about 100 s a run at each corner (doc/notes/transient-cpu-time.md) |
+| main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it, with breakpoints at the clock edges | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean and a fitted line taken out), vref_drift_uv (the line's change over the window, 2 mV at most) | about 100 s a run at each corner (doc/notes/transient-cpu-time.md) |
 | tc | trim search at 27 C, then -20 to 85 C by temperature sweeps from 27 C, clock held low | tc_ppm, trim_code, slope_ppm | 208 s for the three corners |
 | noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl and tools/fm.tcl (supply pushing gain 20 MHz/V, 10 kHz deviation) | noise_uvrms, noise_with_flicker_uvrms, fm_hz, snr_db, phase_noise_1khz_dbc | 41 s for the three corners before the FM figures, 11 s at tt with them |
 | psrr | .ac on the supply | psrr_db at 1 kHz, 100 Hz and 10 kHz | 33 s for the three corners |
@@ -128,7 +147,8 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 | trim | all 16 codes, each solved at 27 C and carried to the corner's temperature by a sweep | trim_low_pct, trim_high_pct, step_min_pct, step_max_pct, out_of_order | 245 s for the three corners |
 | core | operating point, 30 samples at tt for the bipolar matching | dvbe_mv, vb_minus_va_mv, core_margin_mv, ea_margin_mv, ok_fraction | 34 s for the three corners, 5 to 20 s a sample |
 | startup_off | grove_startup alone, released, vg held | vg_leak_na | under 1 s |
-| startup, enable | from a supply ramp or an enable edge to 100 us after the filter bypass is released, clock running, in signoff/grove_start.toml (not in CI) | settle_ms, ok_ms, release_ms, tail_ua, vref_peak_v, vref_final_v, supply_ua | 18 to 23 min a run |
+| startup, enable | from a supply ramp, or from enable after a ramp with en low, to 50 to 400 us after the filter bypass is released, clock running | settle_ms, ok_ms, handover_ms, release_ms, tap_filt_mv, filt_vref_mv, tail_ua, tail_fraction, vref_peak_v, vref_final_v, supply_ua | 36 to 45 min a run with eight runs sharing 8 cores (290,000 to 390,000 Newton iterations) |
+| logic_flow | grove_seq through the stock OpenROAD flow at the slow and fast corners with a 5 % derate, then OpenSTA on the routed database (doc/notes/grove_seq-flow.md) | setup_slack_ns, hold_slack_ns, route_violations | about 75 s |
 | tests/tools/*.test | the ripple measurement (tb/inc/ripple.inc), the noise report, the FM figures, the netlist writer and the crossings table writer, each on inputs with a known answer and on missing or garbled ones | | seconds, in `make check-tools` |
 
 Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. Below 27 C the static benches and main reach their corner from a `dc temp` sweep out of 27 C (tb/inc/corner_start.inc, doc/notes/corner-operating-point.md). The times are the user CPU time of `signoff sim` runs with one ngspice thread a run, on a machine shared with other runs, so they are upper figures.
@@ -139,9 +159,9 @@ Each bench checks the state it reached before it prints a figure (doc/notes/benc
 |---|---|
 | xschem | leaf schematics, xschemrc |
 | spice | grove.spice, the top level |
-| rtl, flow | grove_seq.sv and its Yosys script (Tcl) |
+| rtl, flow | grove_seq.sv, its Yosys script (Tcl) and the OpenROAD flow script with its configuration |
 | tb | sign-off benches, tb/blocks block benches, tb/state operating-point runs |
-| tools | the noise report, the netlist writer and the nodeset writer (Tcl) |
+| tools | the noise report, the FM figures, the netlist writer, the nodeset writer and the crossings table writer (Tcl) |
 | signoff | grove.toml, the copy of the locked grove.limits.toml, pending |
 | tests | tcltest files (tests/tools), their inputs (tests/cases), planted faults (tests/faults) |
 | doc | design_review.rst, design notes |

@@ -105,7 +105,19 @@ The samples took 33951 to 35256 Newton iterations before. At the corners the pre
 
 ## startup and enable
 
-These two benches were not changed here. The tie-cell hint does not apply to them, because they start from power-up or from the disabled state and not from a held sequencer. `trtol=28` with their dense comb, and a far-edge comb measured from the first edges once the sequencer is done, were not tried on them. Both are the next things to try, and a run of their own decks is needed to show that they stay clean while the sequencer counts.
+The start benches print `rusage` after each part of the run (tb/inc/start_release.inc), so every log shows where its Newton iterations went. At tt, in the first runs with the follow hand-over (schematic, `signoff sim` of both benches at tt):
+
+| part | startup | enable |
+| --- | --- | --- |
+| supply ramp (0 to 10 us), or up to the end of the enable window (21.5 us) | 30631 | 31775 |
+| sequencer counting, up to the buffer's hand-over | 185638 (372 us) | 158929 (326 us) |
+| hand-over to the release of the bypass | 77503 (160 us) | 77861 (160 us) |
+| 50 us after the release | 22849 | 22782 |
+| all | 316621 | 291347 |
+
+About 490 iterations go into each simulated microsecond while the sequencer counts, against about 180 in main's second run. The ramp and the enable window cost about 3000 iterations a microsecond, because the XSPICE guard holds trtol at 1 there, but they last only 10 us. At about 3.7 ms an iteration the whole run is about 20 minutes of CPU, and 85 % of it is the 96 cycles of the bypass, which the design sets.
+
+The difference from main is the comb. While the sequencer counts, its flip-flops switch at every clock edge, and the start benches keep the dense comb of tb/inc/clock_breakpoints.inc (every 0.1 ns for 4 ns, then every 1 ns to 30 ns). Two hand runs of the startup deck at tt tried a lighter one, every 0.25 ns from 0 to 3 ns and every 1 ns from 12 to 31 ns: with `trtol=7` it stopped with a timestep too small at 87.5 us, with `trtol=14` at 157.5 us, both while the sequencer counted. The dense comb therefore stays, and the start benches cost about 20 minutes of CPU a run.
 
 ## Left open
 
