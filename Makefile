@@ -122,3 +122,39 @@ layout-png: build/layout/grove_core.gds
 	  "grove_core arrays: make layout-png from layout/grove_core.tcl"
 
 .PHONY: layout layout-png
+
+# Real-number model: parameter includes from the model bench, and long records
+# on the model that CI does not run
+
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_SOURCES := model/grove_model.sv rtl/grove_seq.sv
+MODEL_CLOCK_NS := 5000
+
+# copies the includes that the model bench generates into model/params
+model-params: all
+	signoff sim signoff/grove.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) -j 2 --samples 0
+	for corner in $(MODEL_CORNERS); do \
+	  mkdir -p model/params/$$corner; \
+	  cp build/signoff/grove.sim.model/spec/model/$$corner/grove_model_params.svh model/params/$$corner/; \
+	done
+
+model-trim-sweep:
+	@mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  iverilog -g2012 -I model/params/$$corner -o build/model/trim_sweep_$$corner.vvp $(MODEL_SOURCES) tb/model/trim_sweep_tb.sv || exit 1; \
+	  vvp -n build/model/trim_sweep_$$corner.vvp +clock_ns=$(MODEL_CLOCK_NS) > build/model/trim_sweep_$$corner.txt || exit 1; \
+	  echo "$$corner"; grep -v '^point' build/model/trim_sweep_$$corner.txt; \
+	done
+
+MODEL_RIPPLE_NS := 5000000
+
+model-ripple:
+	@mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  mkdir -p build/model/ripple_$$corner; \
+	  iverilog -g2012 -I model/params/$$corner -o build/model/ripple_$$corner/ripple.vvp $(MODEL_SOURCES) tb/model/ripple_tb.sv || exit 1; \
+	  (cd build/model/ripple_$$corner && vvp -n ripple.vvp +clock_ns=$(MODEL_CLOCK_NS) +record_ns=$(MODEL_RIPPLE_NS) > ripple.log) || exit 1; \
+	  echo "$$corner"; grep ' = ' build/model/ripple_$$corner/ripple.log; \
+	done
+
+.PHONY: model-params model-trim-sweep model-ripple

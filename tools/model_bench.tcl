@@ -190,6 +190,13 @@ if {[catch {
     fail $message
 }
 
+# CPU time of the two ngspice runs, for the record
+foreach log [list $fit_log $filter_log] {
+    if {[regexp -line {^Total CPU time \(seconds\) = (\S+)} [model_fit::read_text $log] -> seconds]} {
+        puts stderr "model_bench: [file rootname [file tail $log]] took $seconds s of CPU"
+    }
+}
+
 puts "fast_v = [dict get $figures fast_v]"
 puts "core_ua = [dict get $figures core_ua]"
 puts [format "transistor_box_tc_ppm = %.4f" $transistor_box]
