@@ -1,10 +1,10 @@
-// Real-number model of the GROVE reference. The output follows its target
-// through first-order settling: the filter's bypass time constant while fast
-// is high and its own time constant after, with rtl/grove_seq.sv counting
-// the bypass. The target is the 27 C output of the selected trim code, moved
-// by a quadratic in temperature and a linear supply term, plus the 200 kHz
-// component of the chopping ripple, locked to the clock's rising edges.
-// The corner's parameters come from the generated grove_model_params.svh.
+// Real-number model of the GROVE reference. The output settles towards the
+// 27 C level of the trim code, moved by a quadratic in temperature and a
+// linear supply term, through the filter's bypass time constant while fast is
+// high and its own after, and carries the 200 kHz chopping ripple while the
+// clock runs. The sequencer is rtl/grove_seq.sv itself, and ok is
+// behavioural, rising a fixed delay after en. The corner's parameters are in
+// the generated grove_model_params.svh.
 `timescale 1ns / 1ps
 
 module grove_model (
