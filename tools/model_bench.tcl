@@ -56,7 +56,11 @@ proc simulate {name body} {
     set deck [file join $folder $name.sp]
     write_file $deck "* GROVE model parameters, $name\n.include $header\n.include $netlist\n$body"
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck < /dev/null > $log 2>@1} message]} {
+    set times [file join $folder $name.times]
+
+    # bash's times gives the children's CPU time, which ngspice itself does not print
+    set script {ngspice -b "$1" < /dev/null > "$2" 2>&1; status=$?; times > "$3"; exit $status}
+    if {[catch {exec bash -c $script bash $deck $log $times} message]} {
         fail "ngspice $name failed (see $log): [lindex [split $message \n] 0]"
     }
     set text [model_fit::read_text $log]
@@ -190,11 +194,15 @@ if {[catch {
     fail $message
 }
 
-# CPU time of the two ngspice runs, for the record
-foreach log [list $fit_log $filter_log] {
-    if {[regexp -line {^Total CPU time \(seconds\) = (\S+)} [model_fit::read_text $log] -> seconds]} {
-        puts stderr "model_bench: [file rootname [file tail $log]] took $seconds s of CPU"
+# CPU time of the two ngspice runs, user and system, from the second line of times
+set seconds 0.0
+foreach name {fit filter} {
+    set lines [split [string trim [model_fit::read_text [file join $folder $name.times]]] \n]
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s (\d+)m([0-9.]+)s$} [lindex $lines 1] -> \
+            user_minutes user_seconds system_minutes system_seconds]} {
+        fail "no CPU time for the $name run"
     }
+    set seconds [expr {$seconds + 60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
 }
 
 puts "fast_v = [dict get $figures fast_v]"
@@ -207,3 +215,4 @@ puts "model_trim_code = [dict get $model_figures trim_code]"
 puts [format "supply_mv_per_v = %.4f" [expr {$supply_gain * 1e3}]]
 puts "ripple_uv = [dict get $model_figures ripple_uv]"
 puts "release_us = [dict get $model_figures release_us]"
+puts [format "ngspice_cpu_s = %.1f" $seconds]

@@ -31,6 +31,5 @@ ac lin 1 1k 1k
 let inverse = v(source) / v(out)
 let tau_fast_us = imag(inverse) / (2 * pi * 1e3) * 1e6
 echo "tau_fast_us = $&tau_fast_us"
-rusage cputime
 .endc
 .end

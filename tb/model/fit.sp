@@ -115,6 +115,5 @@ echo "chop_ok_min_v = $&ok_low"
 echo "chop_fast_max_v = $&fast_high"
 linearize v(vref)
 wrdata vref_chopped.txt v(vref)
-rusage cputime
 .endc
 .end

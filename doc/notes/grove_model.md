@@ -43,6 +43,7 @@ The fit uses three temperatures (-20, 27 and 85 C). The comparison runs the mode
 | vref27_v | model at 27 C, code 8 | model_vref27 (0.585 to 0.615 V) |
 | transistor_box_tc_ppm | box TC of the transistor points at code 8, as a cross-check of tb/tc.sp | none |
 | ripple_uv, release_us, supply_mv_per_v, model_trim_code | the model's own ripple, fast falling after en, supply term and trim code | none |
+| ngspice_cpu_s | analysis time of the two ngspice runs, as ngspice reports it | none |
 
 The script stops with an error and prints no figure when a simulation fails, a state check fails, or any reading is missing or not a number. `tests/tools/model_fit.test` holds its tests.
 
@@ -60,8 +61,9 @@ From `signoff sim signoff/grove.toml model --corner tt,slow_cold,fast_hot -j 2`,
 | supply_mv_per_v | -1.35 | -1.98 | -0.42 |
 | ripple_uv (model) | 0.0091 | 0.0082 | 0.0188 |
 | release_us | 542.5 | 567.5 | 517.5 |
+| ngspice_cpu_s | 128.1 | 160.2 | 136.8 |
 
-The box figures and trim codes agree with the tc bench (7.8, 33.8 and 31.7 ppm/C, codes 8, 7 and 9).
+The whole bench took 433 s of CPU for the three corners, nearly all of it in the fit deck's 16 operating points, 106 sweep points and 20 us transient. Icarus takes about 3 s a corner. The box figures and trim codes agree with the tc bench (7.8, 33.8 and 31.7 ppm/C, codes 8, 7 and 9).
 
 ## Limits of the model
 
