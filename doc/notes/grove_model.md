@@ -67,7 +67,7 @@ The whole bench took 433 s of CPU for the three corners, nearly all of it in the
 
 ## Limits of the model
 
-- The ripple parameter reads 0.01 to 0.02 uV, while the main bench prints 1.19 uV at tt. Our run covers 10 to 20 us after the clock starts, with Gear integration, and a trapezoidal run of the same window also gave 0.011 uV. The main bench measures 50 to 100 us with the trapezoidal method and looser tolerances. Which of the two is right has not been found, so the model's ripple should not be used as a ripple figure yet.
+- The ripple parameter is a few nV. The main bench at tt, run again on the same netlists, printed 0.0035 uV over 50 to 100 us of its second run, against 0.0091 uV here over 10 to 20 us after the clock starts (a trapezoidal run of our window gave 0.011 uV). Both are far below the 100 uV row, and the two windows see different parts of the settling, so the model's ripple is good to its order of magnitude only.
 - The start-up delay is not simulated at the corner. Its values are the recorded ok times of the startup bench at tt and fast_hot and of tb/blocks/startup_ramp.sp at slow_cold.
 - Every trim code shares the temperature curve of code 8, because the trim is a resistive tap. The trim sweep on transistors covers 27 C and the corner's own temperature only.
 - The settling is first order. The buffer's excursion after ok (doc/notes/grove_buf-start.md) is not in the model.
