@@ -64,7 +64,9 @@ proc simulate {name body} {
         fail "ngspice $name failed (see $log): [lindex [split $message \n] 0]"
     }
     set text [model_fit::read_text $log]
-    if {[regexp -line {^.*(Error|ERROR|Fatal|fatal|Timestep too small|simulation\(s\) aborted|wrong state|no transient).*$} $text line]} {
+
+    # a failed operating point falls back on a transient one, which can end in a wrong state
+    if {[regexp -line {^.*(Error|ERROR|Fatal|fatal|Timestep too small|simulation\(s\) aborted|[Tt]ransient op|wrong state|no transient).*$} $text line]} {
         fail "ngspice $name: $line"
     }
     return $log
