@@ -44,10 +44,10 @@ set num_threads=1
 save v(vref) v(xgrove.ok) v(xgrove.fast) v(xgrove.follow) v(supply) i(vsupply)
 
 set xtrtol=7
-stop when time > 19u
+stop when time > 19.95u
 tran 50n 1.4m 0 250n
 let running_done = 0
-if time[length(time) - 1] ge 19u
+if time[length(time) - 1] ge 19.95u
   let running_done = 1
 end
 if running_done eq 0

@@ -100,7 +100,7 @@ The table above was written by `make crossings` on the revised core. At ss_hot a
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, ngspice 45, xschem, Yosys with read_slang, Tcl 8.6 and `signoff`, the project's sign-off tool. On a fresh machine of this kind, build everything and run the whole reference at typical with
+The project needs the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, ngspice 45, xschem, Yosys with read_slang, Tcl 8.6, OpenROAD with the stock flow under `$FLOW_HOME`, and `signoff`, the project's sign-off tool. On a fresh machine of this kind, build everything and run the whole reference at typical with
 
 ```
 make all && signoff sim signoff/grove.toml main --corner tt --samples 0
@@ -113,6 +113,8 @@ make test
 ```
 
 `signoff run signoff/grove.toml` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not built yet.
+
+Two more targets run outside CI and their results are recorded below: `make crossings` (the specification's other pairings of process, supply and temperature) and `make order` (the clock arriving late, and a short low pulse on en).
 
 ## Blocks
 
