@@ -234,11 +234,11 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - minor
      - None in the circuit; the behaviour is recorded.
      - late_clock (make order), outside CI
-     - see the README
+     - ok at 55.3 us, vref 0.4985 V before the clock arrives (not explained, listed), then hand-over 0.535 ms, release 0.695 ms, settle 0.537 ms, largest vref 0.6002 V
    * - E5
      - A 100 ns low pulse on en re-bypasses the filter.
      - minor
      - None yet; the behaviour is recorded.
      - en_glitch (make order), outside CI
-     - see the README
+     - ok stays high, fast high again for 487.5 us, vref within 0.5988 to 0.6026 V, 200 kHz component 0.59 uV at tt; no row is missed, the reset on en is kept
 

@@ -43,34 +43,31 @@ set num_threads=1
 .include inc/corner_start.inc
 save v(vref) v(xgrove.ok) v(xgrove.fast) v(xgrove.follow) v(supply) i(vsupply)
 
+* One run through the pulse. trtol stays at 7: runs that paused just before
+* the pulse, with or without setting trtol to 1 for the enable window as the
+* enable bench does, stopped with a timestep too small within 5 ns of the
+* pause.
 set xtrtol=7
-stop when time > 19.95u
+stop when time > 100u
 tran 50n 1.4m 0 250n
-let running_done = 0
-if time[length(time) - 1] ge 19.95u
-  let running_done = 1
+let record_done = 0
+if time[length(time) - 1] ge 99.999u
+  let record_done = 1
 end
-if running_done eq 0
-  echo "wrong state: the transient stopped before the pulse"
-  quit 1
-end
-let now = length(time) - 1
-let supply_now = v(supply)[now]
-let running = (v(xgrove.ok)[now] gt supply_now / 2) and (v(xgrove.fast)[now] lt 0.1)
-if running eq 0
-  echo "wrong state: ok low or fast high before the pulse"
+if record_done eq 0
+  echo "wrong state: the transient stopped before 100 us"
   quit 1
 end
 
-* the pulse, with trtol 1 in the enable window
-unset xtrtol
-delete all
-stop when time > 21.5u
-resume
-set xtrtol=7
-delete all
-stop when time > 100u
-resume
+* running state just before the pulse: ok high, fast low
+meas tran ok_before find v(xgrove.ok) at=19.9u
+meas tran fast_before find v(xgrove.fast) at=19.9u
+let supply_now = v(supply)[length(time) - 1]
+let running = (ok_before gt supply_now / 2) and (fast_before lt 0.1)
+if running eq 0
+  echo "wrong state: ok $&ok_before V, fast $&fast_before V before the pulse"
+  quit 1
+end
 
 * ripple while the bypass is on again, 30 to 80 us after the pulse
 * The filter is bypassed then, so the output follows the core's settling and

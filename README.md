@@ -14,35 +14,42 @@ A current-mode (Banba) core sums a PTAT and a CTAT current in three cascoded PMO
 
 ## Results
 
-All figures come from the schematic netlists (the layout is not finished) and from `signoff sim signoff/grove.toml BENCH --corner CORNER` runs of the committed benches, with 30 samples where a row has samples. Rows marked open are in `signoff/pending` with their reasons. No figure here comes from the model, which is not built yet.
+Every figure below comes from the schematic netlists (the layout is not in the sign-off yet) and from the `signoff run` of `make test` on commit aaaf1fe in a fresh clone, with 30 samples where a row has samples, except the start figures, which come from `signoff sim signoff/grove.toml startup enable` runs of the same decks and netlists. The model rows come from the real-number model, as marked. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| vref_typ | 0.597 to 0.603 V | 0.59965 V | | | main | met |
-| idd | 12 uA at most | 10.19 uA | | | main | met |
-| vref | 0.585 to 0.615 V | 0.59965 V | 0.6015 V | 0.5961 V | main | met |
-| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.445 % over 30 samples | | | main | met |
-| ripple | 100 uV peak | 1.19 uV, 0.94 to 11.5 uV over 30 samples | 0.96 uV; 0.71 to 4.8 uV over 28 samples, samples 10 and 12 give no figure (operating point) | 12.6 uV; 0.54 to 33.5 uV over 29 samples, sample 9 gives no figure (operating point) | main | open (a sample without a figure) |
-| tc | 50 ppm/C | 7.8 | 33.8 | 31.7 | tc | met |
-| tc_stretch | 30 ppm/C | 7.8 | 33.8 | 31.7 | tc | missed at slow_cold and fast_hot (stretch, gates nothing) |
-| noise | 40 uVrms | 27.3 | 25.7 | 31.6 | noise (.noise estimate) | met |
-| noise_stretch | 30 uVrms | 27.3 | 25.7 | 31.6 | noise | missed at fast_hot (stretch) |
-| psrr | 40 dB at 1 kHz | 59.4 dB | 58.8 dB | 62.4 dB | psrr | met |
+| vref_typ | 0.597 to 0.603 V | 0.599653 V | | | main | met |
+| idd | 12 uA at most | 10.18 uA | | | main | met |
+| vref | 0.585 to 0.615 V | 0.599653 V | 0.601491 V | 0.596116 V | main | met |
+| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.464 % over 30 samples | | | main | met |
+| ripple | 100 uV peak | 0.004 uV; 0.32 to 6.9 uV over 30 samples | 0.009 uV; 0.31 to 6.0 uV over 30 samples | 0.061 uV; 0.30 to 8.0 uV over 27 samples, samples 1 and 7 give no figure and sample 30 was not finished when read | main | open |
+| tc | 50 ppm/C | 7.87 | 33.95 | 31.94 | tc | met |
+| tc_stretch | 30 ppm/C | 7.87 | 33.95 | 31.94 | tc | missed at slow_cold and fast_hot (stretch, gates nothing) |
+| noise | 40 uVrms | 27.29 | 25.66 | 31.57 | noise (.noise estimate) | met |
+| noise_stretch | 30 uVrms | 27.29 | 25.66 | 31.57 | noise | missed at fast_hot (stretch) |
+| psrr | 40 dB at 1 kHz | 59.5 dB | 58.8 dB | 62.6 dB | psrr | met |
 | pm_core | 50 deg | 74.3 deg | 72.0 deg | 76.8 deg | stab_core | met |
-| pm_buf | 50 deg | 65.9 deg | 67.5 deg | 64.5 deg | stab_buf | met |
-| settle | 1 ms | 0.380 ms | no figure (time limit) | 0.287 ms | startup (signoff/grove_start.toml, not in CI) | open |
-| settle_enable | 1 ms | 0.321 ms | no figure (operating point) | 0.232 ms | enable (signoff/grove_start.toml, not in CI) | open |
-| startup_final, enable_final (project) | 0.585 to 0.615 V | 0.5993 V, 0.5993 V | no figure | 0.5949 V, 0.5949 V | startup, enable | open at slow_cold |
-| model, logic_* | | not built | | | | open |
+| pm_buf | 50 deg | 65.8 deg | 67.4 deg | 64.4 deg | stab_buf | met |
+| settle | 1 ms | 0.428 ms | 0.535 ms | 0.423 ms | startup | met |
+| settle_enable | 1 ms | 0.418 ms | 0.523 ms | 0.413 ms | enable | met |
+| model | 1.5 mV | 0.038 mV | 0.039 mV | 0.030 mV | model (model against schematic) | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | logic_bench | met |
+| logic_setup, logic_hold, logic_route | 0 ns, 0 ns, 0 | 48.86 ns (slow corner), 0.125 ns (fast corner), 0 | | | logic_flow | met |
+| startup_peak, enable_peak (project) | 0.63 V | 0.5991, 0.5991 V | 0.6005, 0.6003 V | 0.5946, 0.5946 V | startup, enable | met |
+| startup_final, enable_final (project) | 0.585 to 0.615 V | 0.5994, 0.5994 V | 0.6017, 0.6017 V | 0.5948, 0.5948 V | startup, enable | met |
+| startup_tail, enable_tail (project) | 0.5 of the final tail current | 0.807, 0.806 | 0.857, 0.859 | 0.810, 0.799 | startup, enable | met |
+| model_box_tc (project, model) | 50 ppm/C | 8.14 | 33.74 | 31.63 | model | met |
+| model_vref27 (project, model) | 0.585 to 0.615 V | 0.59953 V | 0.60317 V | 0.59647 V | model | met |
+| snr (project) | 20 dB at 20 MHz/V, 10 kHz deviation | 25.26 dB (546 Hz rms) | 25.79 dB (513 Hz) | 23.99 dB (631 Hz) | noise, tools/fm.tcl | met |
 | core_crossover (project) | 50 kHz | 39.7 kHz | 45.0 kHz | 34.2 kHz | stab_core | met |
 | fast_* (project) | 0.1 V | under 5 uV of fast on every static bench at every corner | | | noise, psrr, stab_core, stab_buf | met |
 | trim rows (project) | -3.4 to -3.0 %, 2.6 to 3.0 %, steps 0.3 to 0.5 %, none out of order | -3.36 %, +2.94 %, 0.419 to 0.420 % | -3.35 %, +2.93 %, 0.419 % | -3.36 %, +2.94 %, 0.420 to 0.422 % | trim | met |
-| dvbe_sigma (project) | 0.63 mV | 0.585 mV over 30 samples | | | core | met |
-| core_headroom, ea_headroom (project) | 50 mV | 86.9, 88.1 mV | 62.9, 78.5 mV | 120.4, 74.7 mV | core | met |
+| dvbe_sigma (project) | 0.63 mV | 0.599 mV over 30 samples | | | core | met |
+| core_headroom, ea_headroom (project) | 50 mV | 86.8, 88.1 mV | 62.9, 78.5 mV | 120.3, 74.7 mV | core | met |
 | ok_running (project) | 0.9 of the supply | 0.99991 | 0.99992 | 0.99983 | core | met |
 | startup_leak (project) | 0.3 nA | 0.0012 nA | 0.0011 nA | 0.0031 nA | startup_off | met |
 
-Rows that the lock judges at tt only (vref_typ, idd, spread, dvbe_sigma) were not run at the other corners, except dvbe_sigma, whose 30 samples give 0.50 mV at slow_cold and 0.75 mV at fast_hot (28 and 25 samples gave a figure, doc/notes/corner-operating-point.md). The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. The bench prints its largest contributors.
+Rows that the lock judges at tt only (vref_typ, idd, spread, dvbe_sigma) were not run at the other corners. The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. The bench prints its largest contributors, and `tools/fm.tcl` turns the same density into residual FM and the phase-noise-limited SNR of "Tracking Phase Noise In Short-Range Radios" (Eq. 43 and 44). The ripple figure is the 200 kHz component with a fitted line taken out, so a settling output does not read as ripple (doc/notes/main-ripple-ramp.md); main also prints the line's change over the window and gives no figure above 2 mV.
 
 ## Start-up
 
@@ -64,6 +71,20 @@ Each start bench records until 50 us after the bypass is released, and longer in
 | record after the release (50 us parts) | 1 | 4 | 1 | 1 | 3 | 1 |
 
 The settle times are counted from the start of the ramp and from the enable edge. Each ends about 45 us after the hand-over, or, at slow_cold, within the release step. The tap sits 1.3 to 3.9 mV above the filter output just before the hand-over, more than the 1 mV aimed at, and the cause is not found yet (signoff/pending).
+
+## Clock and enable order
+
+`make order` runs two starts that the radio can make, at tt, outside CI (`signoff sim signoff/grove_order.toml late_clock en_glitch --corner tt`, schematic).
+
+The crystal oscillator that makes the clock is fed from this reference, so in the radio the clock comes after enable. In `late_clock` the supply and en ramp up over 10 us and the clock starts at 210 us. ok rises at 55.3 us as usual, but the sequencer's reset synchroniser needs clock edges, so fast and follow stay high and the buffer follows the bypassed tap. With the chopper held in one phase the output sits at 0.4985 V from 160 to 209 us, 100 mV below its final value, which is far more than an unchopped amplifier offset would give; the cause is not found yet and is listed in `signoff/pending`. Once the clock runs the start completes as from a ramp: hand-over at 0.535 ms, release at 0.695 ms, settle 0.537 ms, final value 0.59952 V, largest vref after ok 0.60023 V, tail current when ok rises 0.804 of its final value.
+
+In `en_glitch` the reference runs with the sequencer done and en goes low for 100 ns at 20 us. ok stays high (its lowest is 1.176 V), but the sequencer resets at once, so fast rises and the filter is bypassed again until 487.5 us after the pulse. The output stays between 0.59880 and 0.60264 V in the 80 us after the pulse, and the 200 kHz component from 30 to 80 us after it is 0.59 uV, while the output moves by 1.5 mV over that window. The design review expected about 1.2 mV of ripple there for a 5 mV amplifier offset; the nominal circuit has far less offset, and main's tap carries about 1 mV peak to peak at tt rather than the 40 mV that such an offset would give. Mismatch samples were not run. The sequencer's reset on en is left as it is.
+
+## Model and logic
+
+`model/grove_model.sv` is a real-number SystemVerilog model of the whole reference, with grove_seq's own RTL inside it for the bypass and follow counts (doc/notes/grove_model.md). The `model` bench takes its parameters from short transistor runs at the corner it runs at, runs the model in Icarus over -20 to 85 C in 5 C steps and compares it with the transistor sweep at the same points. The `logic_bench` bench runs a self-checking testbench of grove_seq, alone and inside the model, with a reset test that starts every input at X (doc/notes/grove_seq-bench.md). The `logic_flow` bench takes grove_seq through the stock OpenROAD flow (doc/notes/grove_seq-flow.md); its setup slack is the slow corner's, to the fast output's 50 ns budget, and its hold slack the fast corner's.
+
+Long records run on the model, outside CI. `make model-trim-sweep` runs every code over temperature at the three corners: each code keeps the box TC of code 8 at its corner (8.14, 33.74 and 31.63 ppm/C at tt, slow_cold and fast_hot), because the trim scales the output, and code 0 and code 15 give 0.579409 and 0.617140 V at 27 C at tt. `make model-ripple` records 5 ms (1000 periods) and gives a 200 kHz component of 0.009, 0.008 and 0.019 uV at tt, slow_cold and fast_hot.
 
 ## Crossings
 
