@@ -84,30 +84,44 @@ build/state/clkgen_low.inc: tb/state/clkgen_low.sp build/xschem/grove_clkgen.spi
 	tclsh tools/raw_nodeset.tcl build/state/clkgen_low.raw xclkgen xgrove. skip > $@.tmp
 	mv $@.tmp $@
 
-# Layout: rppd units from the kit's PCells, then the Magic script
+# Layout: device variants from the kit's PCells, one KLayout session each, then the Magic script
 
-RPPD_LENGTH_rppd_r2 := 33.5u
-RPPD_LENGTH_rppd_r1 := 28.75u
-RPPD_LENGTH_rppd_r30 := 28.075u
-RPPD_LENGTH_rppd_tap := 4.6u
-RPPD_CELLS := $(patsubst %,build/layout/cells/%.gds,rppd_r2 rppd_r1 rppd_r30 rppd_tap)
+PCELL_rppd_r2 := rppd w=0.5u l=33.5u b=0
+PCELL_rppd_r1 := rppd w=0.5u l=22.73u b=0
+PCELL_rppd_r30 := rppd w=0.5u l=27.875u b=0
+PCELL_rppd_tap := rppd w=0.5u l=4.565u b=0
+PCELL_rhigh_rf := rhigh w=0.5u l=45u b=0
+PCELL_pmos_mirror := pmos w=10u l=50u ng=1
+PCELL_pmos_cascode := pmos w=20u l=10u ng=2
+PCELL_pmos_switch := pmos w=10u l=0.5u ng=2
+PCELL_pmos_bias := pmos w=2u l=20u ng=1
+PCELL_pmos_sense := pmos w=5u l=50u ng=1
+PCELL_pmos_casbias := pmos w=2.2u l=50u ng=1
+PCELL_nmos_bias := nmos w=2u l=4u ng=1
+PCELL_nmos_bypass := nmos w=4u l=0.5u ng=1
+PCELL_cmim_50 := cmim w=100u l=50u
+PCELL_cmim_40 := cmim w=100u l=40u
+PCELL_NAMES := rppd_r2 rppd_r1 rppd_r30 rppd_tap rhigh_rf pmos_mirror pmos_cascode pmos_switch \
+  pmos_bias pmos_sense pmos_casbias nmos_bias nmos_bypass cmim_50 cmim_40
+PCELL_CELLS := $(PCELL_NAMES:%=build/layout/cells/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 layout: build/layout/grove_core.gds
 
-build/layout/cells/%.gds: layout/pcells.py
+build/layout/cells/%.gds: layout/pcells.py Makefile
 	@mkdir -p $(@D)
-	klayout -b -rd pcell=rppd -rd name=$* -rd "params=w=0.5u l=$(RPPD_LENGTH_$*) b=0" \
+	klayout -b -rd pcell=$(firstword $(PCELL_$*)) -rd name=$* -rd "params=$(wordlist 2,9,$(PCELL_$*))" \
 	  -rd out=$@ -r layout/pcells.py > build/layout/cells/$*.log 2>&1
 
-build/layout/grove_core.gds: layout/grove_core.tcl $(RPPD_CELLS)
+build/layout/grove_core.gds: layout/grove_core.tcl $(PCELL_CELLS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/grove_core.tcl < /dev/null > build/layout/grove_core.log 2>&1
 	@grep -q '^grove_core bbox' build/layout/grove_core.log || \
 	  { rm -f $@; echo "Magic stopped early (see build/layout/grove_core.log)"; exit 1; }
 
 layout-png: build/layout/grove_core.gds
-	$(PYTHON_EXE) layout/render.py build/layout/grove_core.gds doc/layout/grove_core_arrays.png \
-	  "grove_core arrays: make layout-png from layout/grove_core.tcl"
+	@mkdir -p doc/layout
+	$(PYTHON_EXE) layout/render.py build/layout/grove_core.gds doc/layout/grove_core.png \
+	  "grove_core: make layout-png from layout/grove_core.tcl" 900
 
 .PHONY: layout layout-png
