@@ -685,9 +685,9 @@ foreach y [list 122.0 $rf_tap_y $vgf_y] {
 place cmim_40 -18.0 10.5
 set mim_columns {-18.0 85.0}
 set mim_rows {-45.0 -97.0 -149.0 -201.0}
-set mim_map {{cg cg3} {cg cg3} {cg2 cf} {cg2 cf}}
-foreach y $mim_rows names $mim_map {
-    foreach x $mim_columns name $names {
+# halves from the top: CG CG CG2 CG2 on the left, CG3 CG3 CF CF on the right
+foreach y $mim_rows {
+    foreach x $mim_columns {
         place cmim_50 $x $y
     }
 }

@@ -9,7 +9,7 @@ We first closed the loop with an amplifier stand-in, an E source of 60 dB on vb 
 - With hints on vg, va, vb and t15 only, Newton diverged at tt, or, with `selft=0` added by hand, landed at vg = 50 V with the mirror off.
 - With hints on every plain node of the core (vgf, vcas, ca, cb, co, nb, nq and vdds too) it still diverged at tt and fast_hot.
 - A stand-in limited to 0.4 V either side of its midpoint (tanh) diverged the same way.
-- Stepping the stand-in's gain from 0 in a `dc` sweep converged at gain 0 and jumped to the 50 V state at the next point (gain 50).
+- Stepping the stand-in's gain from 0 in a `dc` sweep, with `selft=0` added, converged at gain 0 and jumped to the 50 V state at the next point (gain 50).
 
 With vg held by a plain source, the extracted core converges at tt from scratch and gives the same currents as the schematic, so the drawing was not at fault. The loop through a high-gain stand-in is what Newton cannot take here, as with the whole chip (corner-operating-point.md).
 
