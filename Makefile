@@ -118,22 +118,25 @@ PCELL_pmos_cascode := pmos w=20u l=10u ng=2
 PCELL_pmos_switch := pmos w=10u l=0.5u ng=2
 PCELL_pmos_bias := pmos w=2u l=20u ng=1
 PCELL_pmos_sense := pmos w=5u l=50u ng=1
+PCELL_pmos_sense_cascode := pmos w=5u l=10u ng=1
 PCELL_pmos_casbias := pmos w=2.2u l=50u ng=1
 PCELL_nmos_bias := nmos w=2u l=4u ng=1
 PCELL_nmos_bypass := nmos w=4u l=0.5u ng=1
 PCELL_cmim_50 := cmim w=100u l=50u
 PCELL_cmim_40 := cmim w=100u l=40u
 PCELL_NAMES := rppd_r2 rppd_r1 rppd_r30 rppd_tap rhigh_rf pmos_mirror pmos_cascode pmos_switch \
-  pmos_bias pmos_sense pmos_casbias nmos_bias nmos_bypass cmim_50 cmim_40
+  pmos_bias pmos_sense pmos_sense_cascode pmos_casbias nmos_bias nmos_bypass cmim_50 cmim_40
 PCELL_CELLS := $(PCELL_NAMES:%=build/layout/cells/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 layout: build/layout/grove_core.gds
 
+# The kit's PCell library writes its modules under fixed names in the temporary folder and
+# deletes them, so each session gets a folder of its own to keep parallel runs apart
 build/layout/cells/%.gds: layout/pcells.py Makefile
-	@mkdir -p $(@D)
-	klayout -b -rd pcell=$(firstword $(PCELL_$*)) -rd name=$* -rd "params=$(wordlist 2,9,$(PCELL_$*))" \
+	@mkdir -p $(@D)/$*.tmp
+	TMPDIR=$(CURDIR)/$(@D)/$*.tmp klayout -b -rd pcell=$(firstword $(PCELL_$*)) -rd name=$* -rd "params=$(wordlist 2,9,$(PCELL_$*))" \
 	  -rd out=$@ -r layout/pcells.py > build/layout/cells/$*.log 2>&1
 
 build/layout/grove_core.gds: layout/grove_core.tcl $(PCELL_CELLS)

@@ -30,7 +30,7 @@ proc via {type x y} {
 gds readonly true
 gds rescale false
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
-foreach cell {rppd_r2 rppd_r1 rppd_r30 rppd_tap rhigh_rf pmos_mirror pmos_cascode pmos_switch pmos_bias pmos_sense pmos_casbias nmos_bias nmos_bypass cmim_50 cmim_40} {
+foreach cell {rppd_r2 rppd_r1 rppd_r30 rppd_tap rhigh_rf pmos_mirror pmos_cascode pmos_switch pmos_bias pmos_sense pmos_sense_cascode pmos_casbias nmos_bias nmos_bypass cmim_50 cmim_40} {
     gds read $build/cells/$cell.gds
 }
 
@@ -506,10 +506,37 @@ set mse_y [expr {$mcb_y + 6.5}]
 place pmos_sense $mirror_x $mse_y
 set mse_gate_y [gate_strip $mirror_x $mse_y 5 50 1 $vg_x]
 lappend well_ties [expr {$mse_y + 6.6}]
-set sense_y [expr {$mse_y + 2.5}]
-column_via $drain_x $sense_y
-hwire metal2 $sense_y $drain_x 200.0
-set sense_pin [list 199.0 [expr {$sense_y - 0.2}] 200.2 [expr {$sense_y + 0.2}]]
+
+# CSE in its own well on cse, in line with the cascodes, gate on the vcas line
+set cse_x $cascode_x
+set cse_y [expr {$mcb_y + 2.0}]
+place pmos_sense_cascode $cse_x $cse_y
+rect nwell [expr {$cse_x - 1.2}] [expr {$cse_y - 3.0}] [expr {$cse_x + 11.5}] [expr {$cse_y + 6.5}]
+tap_strip n [expr {$cse_x - 0.5}] [expr {$cse_y - 2.2}] [expr {$cse_x + 10.9}] [expr {$cse_y - 1.2}]
+set cse_source [column $cse_x 10 0]
+rect metal1 [expr {$cse_source - 0.08}] [expr {$cse_y - 1.5}] [expr {$cse_source + 0.08}] [expr {$cse_y + 1.0}]
+set cse_gate_y [gate_strip $cse_x $cse_y 5 10 1 $vcas_x]
+via via2 $vcas_x $cse_gate_y
+vwire metal3 $vcas_x $mcb_drain_y $cse_gate_y
+
+# cse: MSE's drain to the CSE well tie, on Metal3 past the vg link
+set mse_drain_y [expr {$mse_y + 2.5}]
+set cse_tie_y [expr {$cse_y - 1.7}]
+set cse_jog_x 201.2
+column_via $drain_x $mse_drain_y
+hwire metal2 $mse_drain_y $drain_x $cse_jog_x
+via via2 $cse_jog_x $mse_drain_y
+vwire metal3 $cse_jog_x $cse_tie_y $mse_drain_y
+via via2 $cse_jog_x $cse_tie_y
+hwire metal2 $cse_tie_y $cse_jog_x [expr {$cse_x - 0.2}]
+via via1 [expr {$cse_x - 0.2}] $cse_tie_y
+
+# sense: CSE's drain
+set sense_y [expr {$cse_y + 2.5}]
+set cse_drain [column $cse_x 10 1]
+column_via $cse_drain $sense_y
+hwire metal2 $sense_y $cse_drain [expr {$cse_drain + 1.2}]
+set sense_pin [list [expr {$cse_drain + 0.4}] [expr {$sense_y - 0.2}] [expr {$cse_drain + 1.4}] [expr {$sense_y + 0.2}]]
 
 # vg line over the mirror gate contacts, up to MSE
 vwire metal2 $vg_x $vg_bottom $mse_gate_y

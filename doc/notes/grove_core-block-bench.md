@@ -19,11 +19,11 @@ The loop is left open. vg is swept from the supply down by 0.9 V in 5 mV steps t
 
 | Corner | Supply current | vg | va | t15 |
 |---|---|---|---|---|
-| tt | 4.474 uA | 0.6013 V | 0.5613 V | 0.6190 V |
-| slow_cold | 4.092 uA | 0.5011 V | 0.6438 V | 0.6210 V |
-| fast_hot | 4.927 uA | 0.7711 V | 0.4581 V | 0.6167 V |
+| tt | 4.473 uA | 0.6013 V | 0.5613 V | 0.6190 V |
+| slow_cold | 4.091 uA | 0.5011 V | 0.6438 V | 0.6210 V |
+| fast_hot | 4.926 uA | 0.7711 V | 0.4580 V | 0.6167 V |
 
-The schematic gives 4.515, 4.126 and 4.976 uA, so the drawn block draws 0.8 to 1.0 % less, which is the head resistance of the folded rppd units. The row core_current asks for 3 to 11 uA: at least the 3 uA that the plan allocates to the three branches, and at most the 11 uA that it allows the whole reference when the branches rise for noise.
+The schematic gives 4.513, 4.125 and 4.975 uA, so the drawn block draws 0.8 to 1.0 % less, which is the head resistance of the folded rppd units. The row core_current asks for 3 to 11 uA: at least the 3 uA that the plan allocates to the three branches, and at most the 11 uA that it allows the whole reference when the branches rise for noise.
 
 ## Self-heating in the extracted netlist
 

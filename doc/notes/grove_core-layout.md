@@ -4,12 +4,12 @@ The whole of grove_core is drawn by `layout/grove_core.tcl`, one Magic script th
 
 | Target | What it does | Time |
 |---|---|---|
-| `make layout` | 15 PCell variants, then Magic writes `build/layout/grove_core.gds` | about 40 s from clean |
+| `make layout` | 16 PCell variants, each KLayout session with its own TMPDIR (layout-pcell-temporary-files.md), then Magic writes `build/layout/grove_core.gds` | 20 s from clean with `-j 2` (34 s of CPU) |
 | `make layout-png` | `doc/layout/grove_core.png` from the GDS | a few seconds |
 
 ![grove_core](../layout/grove_core.png)
 
-The block is 305 x 383 um (116,900 um2), and the capacitors take most of it. The bipolar array is at the top left with the rppd row under it. The mirror stands right of the array, with the bias rows over it, the cascodes right of the mirror, and the NMOS, the bypass switch and RF further right. Eight MIM halves fill the lower part of the block, and CG4 lies over the left half of the rppd row.
+The block is 305 x 383 um (116,900 um2), and the capacitors take most of it. The bipolar array is at the top left with the rppd row under it. The mirror stands right of the array, with the bias rows over it, the cascodes and the sense cascode right of the mirror, and the NMOS, the bypass switch and RF further right. Eight MIM halves fill the lower part of the block, and CG4 lies over the left half of the rppd row.
 
 ## Bipolar array
 
@@ -77,11 +77,13 @@ Folding adds one pair of head resistances per unit. On the earlier unit lengths 
 
 MA, MB and MO (20/50 um, ng=2 in the schematic) are six single fingers of 10/50 um, stacked in the order A B O O B A from the bottom, so all three have their centroid at the middle of the stack. LVS merges the two fingers of each device. The sources are on the left, under one vertical Metal1 bar (vdds), and the drains are on the right, where Metal2 stubs take each finger to its own Metal3 track (ca, cb, co). The gate ends are joined by a poly strip over each finger with one contact, and a Metal2 line up the middle of the stack (vg) joins the six contacts and MSE's.
 
-The cascodes CA, CB and CO (20/10 um, ng=2) stand right of the tracks, each in its own n-well, because each has its bulk on its own source. An ntap strip under each device ties the well to the outer (source) columns, and the track reaches that strip in Metal2. The middle (drain) column goes to the right in Metal2: CA climbs to Metal4 and runs left to the va drop beside the bipolar array, CB drops on Metal3 into the vb strap at the end of the rppd row, and CO drops on Metal3 to the bottom of the last tap unit, which is t15. The three gates share one Metal3 line (vcas), which also takes MCB's drain and MNS's drain.
+The cascodes CA, CB and CO (20/10 um, ng=2) stand right of the tracks, each in its own n-well, because each has its bulk on its own source. An ntap strip under each device ties the well to the outer (source) columns, and the track reaches that strip in Metal2. The middle (drain) column goes to the right in Metal2: CA climbs to Metal4 and runs left to the va drop beside the bipolar array, CB drops on Metal3 into the vb strap at the end of the rppd row, and CO drops on Metal3 to the bottom of the last tap unit, which is t15. The three gates share one Metal3 line (vcas), which also takes MCB's drain, MNS's drain and CSE's gate.
 
 ## Bias rows, NMOS, RF and the bypass
 
 Above the mirror, in the same well, are MCB (2.2/50 um), MSE (5/50 um), the row of MIA, MIB and MIC (2/20 um) and the power-down switch SW (10/0.5 um, ng=2). All have their sources on vdds except SW, whose outer columns are on vdd and whose middle column feeds vdds. MIB and MIC reach vdds through a Metal2 link under their row. The gates of MIA, MIB and MIC (vgf) are joined by a Metal2 line that continues east to a Metal3 riser.
+
+MSE's drain (cse) feeds the sense cascode CSE (5/10 um), so that the start-up's copy waits for vcas like the branches do. CSE stands in line with the cascodes, above CO and below the east end of the vdd rail, in its own n-well tied to its source by an ntap strip under it. The cse run leaves MSE's drain in Metal2, drops on Metal3 at x = 201.2 um to cross the vg link, and comes back to Metal2 at CSE's well tie. The vcas line continues up from MCB's drain to CSE's gate contact, and CSE's drain is the sense pin.
 
 The three NMOS (MND and MNS, 2/4 um, and MBY, 4/0.5 um) stand in a row over a ptap strip. MND's gate, its drain and MNS's gate are one Metal1 run (nb), which MIC's drain reaches on Metal3. The ptap strip gets vss over Metal4 from the right spine of the bipolar array, because a source fed only through the substrate counts as open in LVS.
 
@@ -106,7 +108,7 @@ The kit's deck allows at most 5625 um2 of MIM per device (MIM.g), so the 100 x 1
 |---|---|
 | Metal1 | device contacts, diode connections, rppd and rhigh heads, tap joins, vdds bar, well and substrate ties |
 | Metal2 | emitter rails and vss spines, rppd levels, drain stubs, gate lines (vg, vgf), short east-west runs |
-| Metal3 | bipolar column tracks and buses, rppd straps, mirror tracks ca cb co, vcas, vb, t15, nb and the vg and vgf risers |
+| Metal3 | bipolar column tracks and buses, rppd straps, mirror tracks ca cb co, vcas, vb, t15, nb, the cse drop and the vg and vgf risers |
 | Metal4 | va from CA to the va drop, vss to the NMOS tie |
 | Metal5 | MIM bottom plates (vdd) and their strap |
 | TopMetal1 | MIM top plates, vg and vgf straps |
@@ -122,19 +124,31 @@ The kit's deck allows at most 5625 um2 of MIM per device (MIM.g), so the 100 x 1
 | va | Metal3 | right end of the va bus over the bipolar array |
 | vb | Metal3 | top of the vb strap at the right end of the rppd row |
 | iamp, ibuf | Metal3 | tops of the drain lines of MIA and MIB |
-| sense | Metal2 | end of MSE's drain run |
+| sense | Metal2 | end of CSE's drain run |
 | t0 to t15 | Metal1 | tap group at the right end of the rppd row |
 | fast | Metal2 | over MBY's gate contact |
 | nq | Metal3 | left end of the nq bus, a label only because nq is internal to grove_core |
 
 ## Sign-off
 
-`signoff/grove_core.toml` (kind analog) lists grove_core with `build/layout/grove_core.gds` and `build/xschem/grove_core.spice`. The kit's DRC deck finds no errors. LVS refuses the present schematic, because the four wire loads (WVA, WVB, WVG and WT8, all cap_cpara) are ideal elements that cannot be drawn. They stand for wiring that the drawn block now has, and they must leave the schematic. Against a copy of the netlist without those four lines the layout matches: 24 Q1 and 192 Q2 units, 19 resistors after the series units merge, and every MOS and MIM after the parallel fingers and halves merge, with the 64 bipolar and 4 resistor dummies dropped. The planted fault `tests/faults/core_q_swap.patch` is caught there too.
+`signoff/grove_core.toml` (kind analog) lists grove_core with `build/layout/grove_core.gds` and `build/xschem/grove_core.spice`. The kit's DRC deck finds no errors. LVS refuses the present schematic, because its four wire loads (WVA, WVB, WVG and WT8, all cap_cpara) are ideal elements that cannot be drawn, so the run ends in SIGNOFF FAIL (grove_core-lvs-wire-loads.md). With no passing LVS item, the planted fault `tests/faults/core_q_swap.patch` has nothing to turn into a failure and counts as not caught.
+
+| Check | Result |
+|---|---|
+| drc | no violation |
+| lvs | refused, because the schematic holds XWVA, XWVB, XWVG and XWT8 |
+| pex | 2668 fF of wiring |
+| spec | core_current met at tt, slow_cold and fast_hot |
+| faults | core_q_swap not caught, because lvs has no passing item |
+
+A whole `signoff run signoff/grove_core.toml -j 2` takes about 24 s of wall time and 42 s of CPU.
+
+Against a copy of the netlist without the four wire loads the layout matches, with 257 devices and 26 ports. That is 24 Q1 and 192 Q2 units, 19 rppd resistors after the series units merge, RF, and 16 MOS and 5 MIM after the parallel fingers and halves merge, with the 64 bipolar and 4 resistor dummies dropped. The fault is caught there, as 22 emitters on Q1 and 194 on Q2.
 
 The row core_current is judged by `tb/blocks/core_op.sp` on the extracted netlist (grove_core-block-bench.md):
 
 | Corner | Extracted | Schematic |
 |---|---|---|
-| tt | 4.474 uA | 4.515 uA |
-| slow_cold | 4.092 uA | 4.126 uA |
-| fast_hot | 4.927 uA | 4.976 uA |
+| tt | 4.473 uA | 4.513 uA |
+| slow_cold | 4.091 uA | 4.125 uA |
+| fast_hot | 4.926 uA | 4.975 uA |
