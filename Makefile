@@ -130,7 +130,15 @@ PCELL_CELLS := $(PCELL_NAMES:%=build/layout/cells/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/grove_core.gds
+layout: build/layout/grove_core.gds build/layout/grove_core.lvs.spice
+
+# LVS reference: the schematic netlist without its four wire-load estimates (cparasitic),
+# whose place the extracted wiring takes. They stay in the schematic for the whole-chip benches.
+build/layout/grove_core.lvs.spice: build/xschem/grove_core.spice
+	@mkdir -p $(@D)
+	grep -v -w cparasitic $< > $@.tmp
+	@test $$(($$(wc -l < $<) - $$(wc -l < $@.tmp))) -eq 4 || { echo "expected four cparasitic lines in $<"; exit 1; }
+	mv $@.tmp $@
 
 # The kit's PCell library writes its modules under fixed names in the temporary folder and
 # deletes them, so each session gets a folder of its own to keep parallel runs apart

@@ -6,7 +6,7 @@ The schematic of grove_core holds four cap_cpara elements that stand for wiring:
 fail grove_core: the schematic holds ideal elements, which can't be drawn: XWVA, XWVB, XWVG, XWT8
 ```
 
-The planted fault core_q_swap then fails as well, because LVS has no passing item for it to turn into a failure. signoff has no setting that leaves elements out of the match, and the sign-off configuration keeps the netlist as xschem writes it.
+The planted fault core_q_swap then fails as well, because LVS has no passing item for it to turn into a failure. signoff has no setting that leaves elements out of the match, and the sign-off configuration first kept the netlist as xschem writes it.
 
 The drawing itself is not at fault. Against a copy of the netlist without the four lines the layout matches (257 devices and 26 ports), and the fault is caught there:
 
@@ -16,4 +16,4 @@ XQ1[23] is npn13g2 emitters=24 in the schematic and emitters=22 in the layout
 
 ## Fix
 
-The wire loads must leave the schematic, since the extracted netlist now carries the real wiring (2668 fF in all). The schematic is unchanged for now, so grove_core's sign-off ends in SIGNOFF FAIL on lvs and faults until they are removed.
+The wire loads stay in the schematic, where the whole-chip benches need them until those benches run on the extracted block. LVS compares the layout with `build/layout/grove_core.lvs.spice` instead, which `make layout` writes from the schematic netlist with the four `cparasitic` lines taken out; the rule stops if it does not find exactly four. With it `signoff run -j 2 signoff/grove_core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, the core_current row and the core_q_swap fault), one run after a fresh `make all layout` on 2 cores, 2026-12-24.
