@@ -131,19 +131,19 @@ The kit's deck allows at most 5625 um2 of MIM per device (MIM.g), so the 100 x 1
 
 ## Sign-off
 
-`signoff/grove_core.toml` (kind analog) lists grove_core with `build/layout/grove_core.gds` and `build/xschem/grove_core.spice`. The kit's DRC deck finds no errors. LVS refuses the present schematic, because its four wire loads (WVA, WVB, WVG and WT8, all cap_cpara) are ideal elements that cannot be drawn, so the run ends in SIGNOFF FAIL (grove_core-lvs-wire-loads.md). With no passing LVS item, the planted fault `tests/faults/core_q_swap.patch` has nothing to turn into a failure and counts as not caught.
+`signoff/grove_core.toml` (kind analog) lists grove_core with `build/layout/grove_core.gds` and, as its LVS reference, `build/layout/grove_core.lvs.spice`: the schematic netlist without its four wire loads (WVA, WVB, WVG and WT8, all cap_cpara), which signoff's LVS refuses as ideal elements and whose place the extracted wiring takes (grove_core-lvs-wire-loads.md). The run of 2026-12-24 after a fresh `make all layout` ends in SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | drc | no violation |
-| lvs | refused, because the schematic holds XWVA, XWVB, XWVG and XWT8 |
+| lvs | match |
 | pex | 2668 fF of wiring |
 | spec | core_current met at tt, slow_cold and fast_hot |
-| faults | core_q_swap not caught, because lvs has no passing item |
+| faults | core_q_swap caught by lvs |
 
 A whole `signoff run signoff/grove_core.toml -j 2` takes about 24 s of wall time and 42 s of CPU.
 
-Against a copy of the netlist without the four wire loads the layout matches, with 257 devices and 26 ports. That is 24 Q1 and 192 Q2 units, 19 rppd resistors after the series units merge, RF, and 16 MOS and 5 MIM after the parallel fingers and halves merge, with the 64 bipolar and 4 resistor dummies dropped. The fault is caught there, as 22 emitters on Q1 and 194 on Q2.
+The layout matches with 257 devices and 26 ports. That is 24 Q1 and 192 Q2 units, 19 rppd resistors after the series units merge, RF, and 16 MOS and 5 MIM after the parallel fingers and halves merge, with the 64 bipolar and 4 resistor dummies dropped. The fault is caught as 22 emitters on Q1 and 194 on Q2.
 
 The row core_current is judged by `tb/blocks/core_op.sp` on the extracted netlist (grove_core-block-bench.md):
 
