@@ -111,3 +111,40 @@ layout-png: build/layout/grove_core.gds
 	  "grove_core arrays: make layout-png from layout/grove_core.tcl"
 
 .PHONY: layout layout-png
+
+# grove_ea: one kit PCell variant per device size, then the Magic script
+
+EA_PCELL_nmos_l60_w2 := nmos w=2u l=60u ng=1
+EA_PCELL_nmos_l60_w1 := nmos w=1u l=60u ng=1
+EA_PCELL_nmos_l20_w8 := nmos w=8u l=20u ng=1
+EA_PCELL_nmos_l4_w16 := nmos w=16u l=4u ng=2
+EA_PCELL_nmos_l4_w2 := nmos w=2u l=4u ng=1
+EA_PCELL_nmos_l4_w10 := nmos w=10u l=4u ng=1
+EA_PCELL_nmos_sw := nmos w=0.5u l=0.13u ng=1
+EA_PCELL_nmos_l05 := nmos w=0.5u l=0.5u ng=1
+EA_PCELL_pmos_sw := pmos w=0.5u l=0.13u ng=1
+EA_PCELL_pmos_l05 := pmos w=0.5u l=0.5u ng=1
+EA_PCELL_pmos_l10_w5 := pmos w=5u l=10u ng=1
+EA_PCELL_pmos_l10_w20 := pmos w=20u l=10u ng=1
+EA_PCELL_pmos_l10_w2 := pmos w=2u l=10u ng=1
+EA_PCELL_pmos_l17_w1 := pmos w=1.2u l=17.5u ng=1
+EA_CELLS := $(patsubst EA_PCELL_%,build/layout/ea_cells/%.gds,$(filter EA_PCELL_%,$(.VARIABLES)))
+
+layout: build/layout/grove_ea.gds
+layout-png: layout-png-ea
+
+build/layout/ea_cells/%.gds: layout/pcells.py
+	@mkdir -p $(@D)
+	klayout -b -rd pcell=$(firstword $(EA_PCELL_$*)) -rd name=$* -rd "params=$(wordlist 2,9,$(EA_PCELL_$*))" \
+	  -rd out=$@ -r layout/pcells.py > build/layout/ea_cells/$*.log 2>&1
+
+build/layout/grove_ea.gds: layout/grove_ea.tcl $(EA_CELLS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/grove_ea.tcl < /dev/null > build/layout/grove_ea.log 2>&1
+	@grep -q '^grove_ea bbox' build/layout/grove_ea.log || \
+	  { rm -f $@; echo "Magic stopped early (see build/layout/grove_ea.log)"; exit 1; }
+
+layout-png-ea: build/layout/grove_ea.gds
+	$(PYTHON_EXE) layout/render.py build/layout/grove_ea.gds doc/layout/grove_ea.png \
+	  "grove_ea: make layout-png from layout/grove_ea.tcl" 900
+
+.PHONY: layout-png-ea

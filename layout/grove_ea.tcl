@@ -1,0 +1,441 @@
+# grove_ea layout: rows of kit PCells, each row wired through Metal2 channels above and below it, Metal3 columns at the right
+
+set build build/layout
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [format %.3f [expr {min($x1, $x2)}]] [format %.3f [expr {min($y1, $y2)}]] \
+        [format %.3f [expr {max($x1, $x2)}]] [format %.3f [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    label $name c $layer
+    port make
+}
+
+proc place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [format %.3f $x] [format %.3f $y]
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Kit PCells, one static variant each
+set cells {nmos_l60_w2 nmos_l60_w1 nmos_l20_w8 nmos_l4_w16 nmos_l4_w2 nmos_l4_w10 nmos_sw nmos_l05
+    pmos_sw pmos_l05 pmos_l10_w5 pmos_l10_w20 pmos_l10_w2 pmos_l17_w1}
+gds readonly true
+gds rescale false
+foreach cell $cells {
+    gds read $build/ea_cells/$cell.gds
+}
+
+cellname create grove_ea
+load grove_ea
+
+# ---------------------------------------------------------------------------
+# Floorplan description
+# ---------------------------------------------------------------------------
+
+# A row holds devices bottom-aligned. Its source and drain strips are wired into the channel on its
+# sd side (up or down) and its gates into the channel on the other side. Taps have their own side.
+set rows {}
+set terminals {}
+set wells {}
+
+proc row {name sd {gap 0.0}} {
+    global rows current
+    set current [llength $rows]
+    lappend rows [dict create name $name sd $sd gap $gap height 0.0 items {}]
+}
+
+proc other {side} {
+    return [expr {$side eq "up" ? "down" : "up"}]
+}
+
+proc grow_row {height} {
+    global rows current
+    set entry [lindex $rows $current]
+    dict set entry height [expr {max([dict get $entry height], $height)}]
+    lset rows $current $entry
+}
+
+proc add_item {item} {
+    global rows current
+    set entry [lindex $rows $current]
+    dict lappend entry items $item
+    lset rows $current $entry
+}
+
+proc terminal {net x kind side height {extra {}}} {
+    global terminals current
+    lappend terminals [dict create row $current net $net x $x kind $kind side $side height $height extra $extra]
+}
+
+# Device: strips left to right, gates left to right; gate_at moves each gate contact along a long gate
+proc mos {cell x l w ng strips gates {gate_at {}}} {
+    global rows current
+    set sd [dict get [lindex $rows $current] sd]
+    set height [expr {double($w) / $ng}]
+    set pitch [expr {$l + 0.38}]
+    grow_row $height
+    add_item [list mos $cell $x]
+    set k 0
+    foreach net $strips {
+        terminal $net [expr {$x + 0.15 + $k * $pitch}] strip $sd $height
+        incr k
+    }
+    set k 0
+    foreach net $gates {
+        set offset [expr {[llength $gate_at] > $k ? [lindex $gate_at $k] : 0.34 + $l / 2.0}]
+        terminal $net [expr {$x + $offset + $k * $pitch}] gate [other $sd] $height [list $l]
+        incr k
+    }
+}
+
+# Substrate or well tie as a painted strip, wired at the given points
+proc tap {type x1 x2 height net side points} {
+    grow_row $height
+    add_item [list tap $type $x1 $x2 $height]
+    foreach x $points {
+        terminal $net $x tap $side $height
+    }
+}
+
+proc well {x1 x2} {
+    global wells current
+    lappend wells [list $current $x1 $x2]
+}
+
+# ---------------------------------------------------------------------------
+# Rows, bottom to top
+# ---------------------------------------------------------------------------
+
+# NMOS loads and the ncas diode string, 60 um gates laid along the rows.
+# ML1 and ML2 are split into 1 um units stacked ML1 ML2 ML2 ML1.
+row tap_bottom up
+tap ptap 1.0 60.0 0.8 vss up {30.5}
+row mnn3 up
+mos nmos_l60_w2 0.0 60 2 1 {vss nn2} {ncas} {2.0}
+row mnn2 down
+mos nmos_l60_w2 0.0 60 2 1 {nn nn2} {ncas} {2.0}
+row tap_loads down
+tap ptap 1.0 60.0 0.8 vss down {30.5}
+row ml1_low up
+mos nmos_l60_w1 0.0 60 1 1 {vss s1} {nd} {4.0}
+row ml2_low down
+mos nmos_l60_w1 0.0 60 1 1 {vss nd} {nd} {4.0}
+row ml2_high up
+mos nmos_l60_w1 0.0 60 1 1 {vss nd} {nd} {4.0}
+row ml1_high down
+mos nmos_l60_w1 0.0 60 1 1 {vss s1} {nd} {4.0}
+row tap_middle down
+tap ptap 1.0 60.0 0.8 vss down {30.5}
+row mnn up
+mos nmos_l60_w2 0.0 60 2 1 {ncas nn} {ncas} {2.0}
+
+# Load cascode, tail and bias mirror
+row mirror up
+mos nmos_l20_w8 0.0 20 8 1 {s1 out} {ncas}
+mos nmos_l4_w16 23.0 4 16 2 {vss tail vss} {ibias ibias}
+mos nmos_l4_w2 34.0 4 2 1 {vss ibias} {ibias}
+mos nmos_l4_w2 40.0 4 2 1 {vss pbias} {ibias}
+mos nmos_l4_w2 46.0 4 2 1 {vss pcas} {ibias}
+tap ptap 52.0 53.0 8.0 vss up {52.5}
+
+# Input pair, common centroid M1 M2 M2 M1 between two ties
+row pair down
+tap ptap 0.0 1.0 10.0 vss down {0.5}
+mos nmos_l4_w10 3.0 4 10 1 {tail a1} {g1}
+mos nmos_l4_w10 8.68 4 10 1 {tail a2} {g2}
+mos nmos_l4_w10 14.36 4 10 1 {a2 tail} {g2}
+mos nmos_l4_w10 20.04 4 10 1 {a1 tail} {g1}
+tap ptap 26.72 27.72 10.0 vss down {27.22}
+
+# Chopper switches, NMOS halves. Input chopper I1 I3 I2 I4 and output chopper O2 O1 O3 O4: the
+# mirror image of each group swaps the two phases, so both phases see the same wiring.
+set switch_pitch 2.0
+set input_x 3.0
+set output_x 14.0
+set input_switches {{inn g1 p1 p1b} {inp g1 p2 p2b} {g2 inp p1 p1b} {g2 inn p2 p2b}}
+set output_switches {{a2 f2 p1 p1b} {a1 f1 p1 p1b} {f2 a1 p2 p2b} {f1 a2 p2 p2b}}
+row switch_n up
+tap ptap 0.0 1.0 0.5 vss up {0.5}
+foreach {group start} [list $input_switches $input_x $output_switches $output_x] {
+    set x $start
+    foreach switch $group {
+        lassign $switch left right gate_n gate_p
+        mos nmos_sw $x 0.13 0.5 1 [list $left $right] [list $gate_n]
+        set x [expr {$x + $switch_pitch}]
+    }
+}
+mos nmos_sw 25.0 0.13 0.5 1 {en vss} {en_n}
+mos nmos_l05 28.0 0.5 0.5 1 {ibias vss} {en_n}
+tap ptap 31.0 32.0 0.5 vss up {31.5}
+
+# PMOS halves above, sharing the NMOS halves' channel
+row switch_p down
+tap ntap 0.0 1.0 1.0 vdd down {0.5}
+foreach {group start} [list $input_switches $input_x $output_switches $output_x] {
+    set x $start
+    foreach switch $group {
+        lassign $switch left right gate_n gate_p
+        mos pmos_sw $x 0.13 0.5 1 [list $left $right] [list $gate_p]
+        set x [expr {$x + $switch_pitch}]
+    }
+}
+mos pmos_sw 25.0 0.13 0.5 1 {en vdd} {en_n}
+mos pmos_l05 28.0 0.5 0.5 1 {pbias vdd} {en}
+tap ntap 31.0 32.0 1.0 vdd down {31.5}
+well -1.0 33.0
+
+# Current sources, common centroid MP1 MP2 MP2 MP1 with the well tie at the centre
+row sources down
+tap ntap 0.0 1.0 5.0 vdd down {0.5}
+mos pmos_l10_w5 2.0 10 5 1 {vdd a1} {pbias}
+mos pmos_l10_w5 13.68 10 5 1 {vdd a2} {pbias}
+tap ntap 25.54 26.54 5.0 vdd down {26.04}
+mos pmos_l10_w5 27.72 10 5 1 {a2 vdd} {pbias}
+mos pmos_l10_w5 39.4 10 5 1 {a1 vdd} {pbias}
+tap ntap 51.08 52.08 5.0 vdd down {51.58}
+well -1.0 53.08
+
+# Folding cascodes, each in its own well on its source
+row cascodes down 1.5
+tap ntap 0.0 1.0 20.0 f1 down {0.5}
+mos pmos_l10_w20 3.0 10 20 1 {f1 out} {pcas}
+mos pmos_l10_w20 19.0 10 20 1 {nd f2} {pcas}
+tap ntap 31.68 32.68 20.0 f2 down {32.18}
+well -1.0 14.68
+well 17.0 33.68
+
+# Bias diodes
+row bias down 1.5
+tap ntap 0.0 1.0 2.0 vdd down {0.5}
+mos pmos_l10_w2 3.0 10 2 1 {vdd pbias} {pbias}
+mos pmos_l10_w2 15.0 10 2 1 {vdd ncas} {pbias}
+tap ntap 26.0 27.0 2.0 vdd down {26.5}
+mos pmos_l17_w1 28.0 17.5 1.2 1 {vdd pcas} {pcas}
+tap ntap 47.2 48.2 2.0 vdd down {47.7}
+well -1.0 49.2
+
+set ports {vdd vss en_n inp inn out ibias p1 p1b p2 p2b}
+
+# ---------------------------------------------------------------------------
+# Channels: nets of the row below first, shared nets, then nets of the row above,
+# so that stubs from the two rows only meet on a shared net
+# ---------------------------------------------------------------------------
+
+set row_count [llength $rows]
+set track_pitch 0.6
+set pad 0.16
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    set below {}
+    set above {}
+    foreach term $terminals {
+        set r [dict get $term row]
+        set side [dict get $term side]
+        if {$r == $channel - 1 && $side eq "up"} {
+            lappend below [dict get $term net]
+        } elseif {$r == $channel && $side eq "down"} {
+            lappend above [dict get $term net]
+        }
+    }
+    set below [lsort -unique $below]
+    set above [lsort -unique $above]
+    set order {}
+    foreach net $below {
+        if {$net ni $above} {lappend order $net}
+    }
+    foreach net $below {
+        if {$net in $above} {lappend order $net}
+    }
+    foreach net $above {
+        if {$net ni $below} {lappend order $net}
+    }
+    set channel_nets($channel) $order
+}
+
+# Vertical placement
+set y 0.0
+for {set r 0} {$r <= $row_count} {incr r} {
+    set count [llength $channel_nets($r)]
+    set height [expr {$count == 0 ? 1.2 : 2.0 + ($count - 1) * $track_pitch}]
+    if {$r < $row_count} {
+        set height [expr {$height + [dict get [lindex $rows $r] gap]}]
+    }
+    set channel_bottom($r) $y
+    set track_base($r) [expr {$y + 1.0 + ($r < $row_count ? [dict get [lindex $rows $r] gap] / 2.0 : 0.0)}]
+    set y [expr {$y + $height}]
+    if {$r < $row_count} {
+        set row_bottom($r) $y
+        set y [expr {$y + [dict get [lindex $rows $r] height]}]
+    }
+}
+set top $y
+
+proc track_y {channel net} {
+    global channel_nets track_base track_pitch
+    set index [lsearch -exact $channel_nets($channel) $net]
+    return [expr {$track_base($channel) + $index * $track_pitch}]
+}
+
+# ---------------------------------------------------------------------------
+# Devices, taps and wells
+# ---------------------------------------------------------------------------
+
+set right_edge 0.0
+for {set r 0} {$r < $row_count} {incr r} {
+    set y0 $row_bottom($r)
+    foreach item [dict get [lindex $rows $r] items] {
+        switch [lindex $item 0] {
+            mos {
+                lassign $item kind cell x
+                place $cell $x $y0
+            }
+            tap {
+                lassign $item kind type x1 x2 height
+                set diffusion [expr {$type eq "ptap" ? "psd" : "nsd"}]
+                set contact [expr {$type eq "ptap" ? "psc" : "nsc"}]
+                rect $diffusion $x1 $y0 $x2 [expr {$y0 + $height}]
+                rect metal1 $x1 $y0 $x2 [expr {$y0 + $height}]
+                rect $contact [expr {$x1 + 0.17}] [expr {$y0 + 0.17}] [expr {$x2 - 0.17}] [expr {$y0 + $height - 0.17}]
+                set right_edge [expr {max($right_edge, $x2)}]
+            }
+        }
+    }
+}
+foreach entry $wells {
+    lassign $entry r x1 x2
+    set height [dict get [lindex $rows $r] height]
+    rect nwell $x1 [expr {$row_bottom($r) - 0.7}] $x2 [expr {$row_bottom($r) + $height + 0.7}]
+    set right_edge [expr {max($right_edge, $x2)}]
+}
+
+# ---------------------------------------------------------------------------
+# Stubs: Metal1 from each strip, gate contact or tap to its track
+# ---------------------------------------------------------------------------
+
+set channel_of {}
+set stubs {}
+foreach term $terminals {
+    set r [dict get $term row]
+    set side [dict get $term side]
+    set net [dict get $term net]
+    set x [dict get $term x]
+    set height [dict get $term height]
+    set channel [expr {$side eq "up" ? $r + 1 : $r}]
+    set ty [track_y $channel $net]
+    set edge [expr {$side eq "up" ? $row_bottom($r) + $height : $row_bottom($r)}]
+    set sign [expr {$side eq "up" ? 1.0 : -1.0}]
+    switch [dict get $term kind] {
+        strip - tap {
+            set start [expr {$edge - $sign * 0.1}]
+        }
+        gate {
+            set length [lindex [dict get $term extra] 0]
+            set neck [expr {min($length, 0.32)}]
+            set pad_y [expr {$edge + $sign * 0.46}]
+            rect poly [expr {$x - $neck / 2.0}] [expr {$edge + $sign * 0.1}] [expr {$x + $neck / 2.0}] $pad_y
+            square poly $x $pad_y $pad
+            square metal1 $x $pad_y $pad
+            square pc $x $pad_y 0.08
+            set start $pad_y
+        }
+    }
+    rect metal1 [expr {$x - 0.1}] $start [expr {$x + 0.1}] $ty
+    square metal1 $x $ty $pad
+    square via1 $x $ty 0.1
+    dict lappend channel_of $net $channel
+    lappend stubs [list $channel $net $x [expr {min($start, $ty) - $pad}] [expr {max($start, $ty) + $pad}]]
+    set right_edge [expr {max($right_edge, $x)}]
+}
+
+# Stubs of different nets in one channel must keep Metal1 spacing
+set clashes 0
+foreach first $stubs {
+    foreach second $stubs {
+        lassign $first c1 n1 x1 low1 high1
+        lassign $second c2 n2 x2 low2 high2
+        if {$c1 == $c2 && $n1 ne $n2 && abs($x1 - $x2) < 0.5 && $low1 < $high2 + 0.18 && $low2 < $high1 + 0.18} {
+            puts "stub clash in channel $c1: $n1 at $x1 and $n2 at $x2"
+            incr clashes
+        }
+    }
+}
+if {$clashes > 0} {
+    puts "grove_ea stopped: $clashes stub clashes"
+    quit -noprompt
+}
+
+# ---------------------------------------------------------------------------
+# Tracks and Metal3 columns
+# ---------------------------------------------------------------------------
+
+# A net gets a column when it uses more than one channel or is a port
+set column_x [expr {$right_edge + 3.0}]
+set columns [dict create]
+foreach net [lsort [dict keys $channel_of]] {
+    set used [lsort -unique [dict get $channel_of $net]]
+    if {[llength $used] > 1 || $net in $ports} {
+        dict set columns $net $column_x
+        set column_x [expr {$column_x + 1.0}]
+    }
+}
+set block_right [expr {$column_x + 1.0}]
+
+for {set channel 0} {$channel <= $row_count} {incr channel} {
+    foreach net $channel_nets($channel) {
+        set xs {}
+        foreach stub $stubs {
+            if {[lindex $stub 0] == $channel && [lindex $stub 1] eq $net} {
+                lappend xs [lindex $stub 2]
+            }
+        }
+        if {[dict exists $columns $net]} {
+            lappend xs [dict get $columns $net]
+        }
+        set ty [track_y $channel $net]
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+        set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.16, $low + 0.6)}]
+        rect metal2 $low [expr {$ty - 0.15}] $high [expr {$ty + 0.15}]
+        if {[dict exists $columns $net]} {
+            square via2 [dict get $columns $net] $ty 0.1
+            lappend column_ys($net) $ty
+        }
+    }
+}
+
+dict for {net x} $columns {
+    set low [expr {[tcl::mathfunc::min {*}$column_ys($net)] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$column_ys($net)] + 0.3}]
+    if {$net in $ports} {
+        set high [expr {$top + 1.0}]
+    }
+    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    if {$net in $ports} {
+        pin $net metal3 [expr {$x - 0.2}] [expr {$high - 0.8}] [expr {$x + 0.2}] $high
+    }
+}
+
+set missing {}
+foreach net $ports {
+    if {![dict exists $columns $net]} {
+        lappend missing $net
+    }
+}
+if {[llength $missing] > 0} {
+    puts "grove_ea stopped: ports without wiring: $missing"
+    quit -noprompt
+}
+
+foreach r [lsort -integer [array names row_bottom]] {
+    puts [format "row %-12s y %7.2f" [dict get [lindex $rows $r] name] $row_bottom($r)]
+}
+
+select top cell
+puts "grove_ea bbox [box values]"
+gds write $build/grove_ea.gds
+quit -noprompt
