@@ -136,16 +136,13 @@ tap ptap 1.0 60.0 0.8 vss down {30.5}
 row mnn up
 mos nmos_l60_w2 0.0 60 2 1 {ncas nn} {ncas} {2.0}
 
-# Load cascode, tail and bias mirror
+# Load cascode and tail, 2 um fingers like the bias diode MNB
 row mirror up
 mos nmos_l20_w8 0.0 20 8 1 {s1 out} {ncas}
-mos nmos_l4_w16 23.0 4 16 2 {vss tail vss} {ibias ibias}
-mos nmos_l4_w2 34.0 4 2 1 {vss ibias} {ibias}
-mos nmos_l4_w2 40.0 4 2 1 {vss pbias} {ibias}
-mos nmos_l4_w2 46.0 4 2 1 {vss pcas} {ibias}
-tap ptap 52.0 53.0 8.0 vss up {52.5}
+mos nmos_l4_w16 23.0 4 16 8 {vss tail vss tail vss tail vss tail vss} [lrepeat 8 ibias]
+tap ptap 60.0 61.0 8.0 vss up {60.5}
 
-# Input pair, common centroid M1 M2 M2 M1 between two ties
+# Input pair, common centroid M1 M2 M2 M1 between two ties, then the bias diode and its sinks
 row pair down
 tap ptap 0.0 1.0 10.0 vss down {0.5}
 mos nmos_l4_w10 3.0 4 10 1 {tail a1} {g1}
@@ -153,6 +150,10 @@ mos nmos_l4_w10 8.68 4 10 1 {tail a2} {g2}
 mos nmos_l4_w10 14.36 4 10 1 {a2 tail} {g2}
 mos nmos_l4_w10 20.04 4 10 1 {a1 tail} {g1}
 tap ptap 26.72 27.72 10.0 vss down {27.22}
+mos nmos_l4_w2 30.0 4 2 1 {vss ibias} {ibias}
+mos nmos_l4_w2 36.0 4 2 1 {vss pbias} {ibias}
+mos nmos_l4_w2 42.0 4 2 1 {vss pcas} {ibias}
+tap ptap 48.0 49.0 2.0 vss down {48.5}
 
 # Chopper switches, NMOS halves. Input chopper I1 I3 I2 I4 and output chopper O2 O1 O3 O4: the
 # mirror image of each group swaps the two phases, so both phases see the same wiring.
