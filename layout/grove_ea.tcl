@@ -139,21 +139,22 @@ mos nmos_l60_w2 0.0 60 2 1 {ncas nn} {ncas} {2.0}
 # Load cascode and tail, 2 um fingers like the bias diode MNB
 row mirror up
 mos nmos_l20_w8 0.0 20 8 1 {s1 out} {ncas}
-mos nmos_l4_w16 23.0 4 16 8 {vss tail vss tail vss tail vss tail vss} [lrepeat 8 ibias]
+mos nmos_l4_w16 21.0 4 16 8 {vss tail vss tail vss tail vss tail vss} [lrepeat 8 ibias]
 tap ptap 60.0 61.0 8.0 vss up {60.5}
 
-# Input pair, common centroid M1 M2 M2 M1 between two ties, then the bias diode and its sinks
+# Input pair, common centroid M1 M2 M2 M1 with a dummy at each end, then the bias diode and its sinks
 row pair down
 tap ptap 0.0 1.0 10.0 vss down {0.5}
-mos nmos_l4_w10 3.0 4 10 1 {tail a1} {g1}
-mos nmos_l4_w10 8.68 4 10 1 {tail a2} {g2}
-mos nmos_l4_w10 14.36 4 10 1 {a2 tail} {g2}
-mos nmos_l4_w10 20.04 4 10 1 {a1 tail} {g1}
-tap ptap 26.72 27.72 10.0 vss down {27.22}
-mos nmos_l4_w2 30.0 4 2 1 {vss ibias} {ibias}
-mos nmos_l4_w2 36.0 4 2 1 {vss pbias} {ibias}
-mos nmos_l4_w2 42.0 4 2 1 {vss pcas} {ibias}
-tap ptap 48.0 49.0 2.0 vss down {48.5}
+set x 2.0
+foreach {strips gate} {{vss vss} vss {tail a1} g1 {tail a2} g2 {a2 tail} g2 {a1 tail} g1 {vss vss} vss} {
+    mos nmos_l4_w10 $x 4 10 1 $strips [list $gate]
+    set x [expr {$x + 5.68}]
+}
+tap ptap 36.08 37.08 10.0 vss down {36.58}
+mos nmos_l4_w2 39.5 4 2 1 {vss ibias} {ibias}
+mos nmos_l4_w2 45.5 4 2 1 {vss pbias} {ibias}
+mos nmos_l4_w2 52.5 4 2 1 {vss pcas} {ibias}
+tap ptap 58.5 59.5 2.0 vss down {59.0}
 
 # Chopper switches, NMOS halves. Input chopper I1 I3 I2 I4 and output chopper O2 O1 O3 O4: the
 # mirror image of each group swaps the two phases, so both phases see the same wiring.
@@ -192,16 +193,22 @@ mos pmos_l05 28.0 0.5 0.5 1 {pbias vdd} {en}
 tap ntap 31.0 32.0 1.0 vdd down {31.5}
 well -1.0 33.0
 
-# Current sources, common centroid MP1 MP2 MP2 MP1 with the well tie at the centre
+# Current sources, common centroid MP1 MP2 MP2 MP1 with the well tie at the centre and a dummy at each end
 row sources down
 tap ntap 0.0 1.0 5.0 vdd down {0.5}
-mos pmos_l10_w5 2.0 10 5 1 {vdd a1} {pbias}
-mos pmos_l10_w5 13.68 10 5 1 {vdd a2} {pbias}
-tap ntap 25.54 26.54 5.0 vdd down {26.04}
-mos pmos_l10_w5 27.72 10 5 1 {a2 vdd} {pbias}
-mos pmos_l10_w5 39.4 10 5 1 {a1 vdd} {pbias}
-tap ntap 51.08 52.08 5.0 vdd down {51.58}
-well -1.0 53.08
+set x 2.0
+foreach {strips gate} {{vdd vdd} vdd {vdd a1} pbias {vdd a2} pbias} {
+    mos pmos_l10_w5 $x 10 5 1 $strips [list $gate]
+    set x [expr {$x + 11.68}]
+}
+tap ntap 37.04 38.04 5.0 vdd down {37.54}
+set x 39.22
+foreach {strips gate} {{a2 vdd} pbias {a1 vdd} pbias {vdd vdd} vdd} {
+    mos pmos_l10_w5 $x 10 5 1 $strips [list $gate]
+    set x [expr {$x + 11.68}]
+}
+tap ntap 74.26 75.26 5.0 vdd down {74.76}
+well -1.0 76.26
 
 # Folding cascodes, each in its own well on its source
 row cascodes down 1.5
@@ -354,13 +361,15 @@ foreach term $terminals {
     set right_edge [expr {max($right_edge, $x)}]
 }
 
-# Stubs of different nets in one channel must keep Metal1 spacing
+# Stubs in one channel keep Metal1 spacing, also on one net (notch), unless they coincide
 set clashes 0
 foreach first $stubs {
     foreach second $stubs {
         lassign $first c1 n1 x1 low1 high1
         lassign $second c2 n2 x2 low2 high2
-        if {$c1 == $c2 && $n1 ne $n2 && abs($x1 - $x2) < 0.5 && $low1 < $high2 + 0.18 && $low2 < $high1 + 0.18} {
+        set apart [expr {abs($x1 - $x2)}]
+        set close [expr {$apart < 0.5 && ($n1 ne $n2 || $apart > 0.001)}]
+        if {$c1 == $c2 && $close && $low1 < $high2 + 0.18 && $low2 < $high1 + 0.18} {
             puts "stub clash in channel $c1: $n1 at $x1 and $n2 at $x2"
             incr clashes
         }
