@@ -157,10 +157,12 @@ mos nmos_l4_w2 52.5 4 2 1 {vss pcas} {ibias}
 tap ptap 58.5 59.5 2.0 vss down {59.0}
 
 # Chopper switches, NMOS halves. Input chopper I1 I3 I2 I4 and output chopper O2 O1 O3 O4: the
-# mirror image of each group swaps the two phases, so both phases see the same wiring.
+# mirror image of each group swaps the two phases, so both phases see the same wiring. The input
+# chopper sits on the axis of the input pair, and g1 and g2 rise to it on mirrored local columns.
 set switch_pitch 2.0
-set input_x 3.0
-set output_x 14.0
+set pair_axis 18.54
+set input_x [expr {$pair_axis - 1.5 * $switch_pitch - 0.405}]
+set output_x 24.0
 set input_switches {{inn g1 p1 p1b} {inp g1 p2 p2b} {g2 inp p1 p1b} {g2 inn p2 p2b}}
 set output_switches {{a2 f2 p1 p1b} {a1 f1 p1 p1b} {f2 a1 p2 p2b} {f1 a2 p2 p2b}}
 row switch_n up
@@ -173,9 +175,9 @@ foreach {group start} [list $input_switches $input_x $output_switches $output_x]
         set x [expr {$x + $switch_pitch}]
     }
 }
-mos nmos_sw 25.0 0.13 0.5 1 {en vss} {en_n}
-mos nmos_l05 28.0 0.5 0.5 1 {ibias vss} {en_n}
-tap ptap 31.0 32.0 0.5 vss up {31.5}
+mos nmos_sw 33.0 0.13 0.5 1 {en vss} {en_n}
+mos nmos_l05 36.0 0.5 0.5 1 {ibias vss} {en_n}
+tap ptap 39.0 40.0 0.5 vss up {39.5}
 
 # PMOS halves above, sharing the NMOS halves' channel
 row switch_p down
@@ -188,10 +190,10 @@ foreach {group start} [list $input_switches $input_x $output_switches $output_x]
         set x [expr {$x + $switch_pitch}]
     }
 }
-mos pmos_sw 25.0 0.13 0.5 1 {en vdd} {en_n}
-mos pmos_l05 28.0 0.5 0.5 1 {pbias vdd} {en}
-tap ntap 31.0 32.0 1.0 vdd down {31.5}
-well -1.0 33.0
+mos pmos_sw 33.0 0.13 0.5 1 {en vdd} {en_n}
+mos pmos_l05 36.0 0.5 0.5 1 {pbias vdd} {en}
+tap ntap 39.0 40.0 1.0 vdd down {39.5}
+well -1.0 41.0
 
 # Current sources, common centroid MP1 MP2 MP2 MP1 with the well tie at the centre and a dummy at each end
 row sources down
@@ -230,6 +232,7 @@ tap ntap 47.2 48.2 2.0 vdd down {47.7}
 well -1.0 49.2
 
 set ports {vdd vss en_n inp inn out ibias p1 p1b p2 p2b}
+set local_columns [dict create g1 [expr {$pair_axis - 4.0}] g2 [expr {$pair_axis + 4.0}]]
 
 # ---------------------------------------------------------------------------
 # Channels: nets of the row below first, shared nets, then nets of the row above,
@@ -389,7 +392,9 @@ set column_x [expr {$right_edge + 3.0}]
 set columns [dict create]
 foreach net [lsort [dict keys $channel_of]] {
     set used [lsort -unique [dict get $channel_of $net]]
-    if {[llength $used] > 1 || $net in $ports} {
+    if {[dict exists $local_columns $net]} {
+        dict set columns $net [dict get $local_columns $net]
+    } elseif {[llength $used] > 1 || $net in $ports} {
         dict set columns $net $column_x
         set column_x [expr {$column_x + 1.0}]
     }
@@ -418,11 +423,14 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     }
 }
 
+# Port columns end at the top edge, every other one 1.5 um higher so that the labels stay apart
+set port_index 0
 dict for {net x} $columns {
     set low [expr {[tcl::mathfunc::min {*}$column_ys($net)] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}$column_ys($net)] + 0.3}]
     if {$net in $ports} {
-        set high [expr {$top + 1.0}]
+        set high [expr {$top + 1.0 + ($port_index % 2) * 1.5}]
+        incr port_index
     }
     rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
     if {$net in $ports} {
