@@ -203,7 +203,7 @@ foreach {strips gate} {{vdd vdd} vdd {vdd a1} pbias {vdd a2} pbias} {
     mos pmos_l10_w5 $x 10 5 1 $strips [list $gate]
     set x [expr {$x + 11.68}]
 }
-tap ntap 37.04 38.04 5.0 vdd down {37.54}
+tap ntap 37.13 38.13 5.0 vdd down {37.63}
 set x 39.22
 foreach {strips gate} {{a2 vdd} pbias {a1 vdd} pbias {vdd vdd} vdd} {
     mos pmos_l10_w5 $x 10 5 1 $strips [list $gate]

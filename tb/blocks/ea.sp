@@ -8,9 +8,9 @@
 .param vout={vdd-0.6}
 .option method=gear reltol=1e-4 itl1=1000
 
-* Newton diverges on this amplifier from a poor start (PSP has no step limiting), and gmin stepping
-* then settles in a state with one input device starved and out floating, so every node gets a hint.
-* The .ac analysis solves its operating point again, from the hints that the op answer replaces.
+* Newton diverges on this amplifier from a poor start (PSP has no step limiting), so every node
+* gets a hint near the typical answer. The .ac analysis solves its operating point again, from
+* hints that the op answer replaces.
 .param start_out={vout} start_tail={vcm-0.2} start_a1={vdd-0.29} start_a2={vdd-0.29} start_nd=0.43
 .nodeset v(out)={start_out} v(inp)={vcm} v(inn)={vcm} v(feedback)={vcm} v(xea.g1)={vcm} v(xea.g2)={vcm}
 .nodeset v(xea.tail)={start_tail} v(xea.a1)={start_a1} v(xea.a2)={start_a2} v(xea.f1)={start_a1} v(xea.f2)={start_a2}
@@ -63,6 +63,7 @@ else
   quit 1
 end
 
+* offset magnitude, judged against a lone max
 let offset_abs_mv = abs(offset_mv)
 echo "offset_mv = $&offset_abs_mv"
 
