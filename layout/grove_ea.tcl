@@ -136,90 +136,90 @@ tap ptap 1.0 60.0 0.8 vss down {30.5}
 row mnn up
 mos nmos_l60_w2 0.0 60 2 1 {ncas nn} {ncas} {2.0}
 
+# The input pair, both choppers, the current sources and the folding cascodes are each symmetric
+# about one vertical axis, and the wiring of g1 and g2, a1 and a2, f1 and f2 is mirrored about it
+set axis 40.0
+
 # Load cascode and tail, 2 um fingers like the bias diode MNB
 row mirror up
 mos nmos_l20_w8 0.0 20 8 1 {s1 out} {ncas}
-mos nmos_l4_w16 21.0 4 16 8 {vss tail vss tail vss tail vss tail vss} [lrepeat 8 ibias]
+mos nmos_l4_w16 22.33 4 16 8 {vss tail vss tail vss tail vss tail vss} [lrepeat 8 ibias]
 tap ptap 60.0 61.0 8.0 vss up {60.5}
 
-# Input pair, common centroid M1 M2 M2 M1 with a dummy at each end, then the bias diode and its sinks
+# Bias diode and its sinks, then the input pair, common centroid M1 M2 M2 M1 with a dummy at each end
 row pair down
 tap ptap 0.0 1.0 10.0 vss down {0.5}
-set x 2.0
+mos nmos_l4_w2 2.0 4 2 1 {vss ibias} {ibias}
+mos nmos_l4_w2 8.0 4 2 1 {vss pbias} {ibias}
+mos nmos_l4_w2 14.0 4 2 1 {vss pcas} {ibias}
+set x [expr {$axis - 18.54}]
+tap ptap $x [expr {$x + 1.0}] 10.0 vss down [list [expr {$x + 0.5}]]
+set x [expr {$x + 2.0}]
 foreach {strips gate} {{vss vss} vss {tail a1} g1 {tail a2} g2 {a2 tail} g2 {a1 tail} g1 {vss vss} vss} {
     mos nmos_l4_w10 $x 4 10 1 $strips [list $gate]
     set x [expr {$x + 5.68}]
 }
-tap ptap 36.08 37.08 10.0 vss down {36.58}
-mos nmos_l4_w2 39.5 4 2 1 {vss ibias} {ibias}
-mos nmos_l4_w2 45.5 4 2 1 {vss pbias} {ibias}
-mos nmos_l4_w2 52.5 4 2 1 {vss pcas} {ibias}
-tap ptap 58.5 59.5 2.0 vss down {59.0}
+tap ptap $x [expr {$x + 1.0}] 10.0 vss down [list [expr {$x + 0.5}]]
 
-# Chopper switches, NMOS halves. Input chopper I1 I3 I2 I4 and output chopper O2 O1 O3 O4: the
-# mirror image of each group swaps the two phases, so both phases see the same wiring. The input
-# chopper sits on the axis of the input pair, and g1 and g2 rise to it on mirrored local columns.
-set switch_pitch 2.0
-set pair_axis 18.54
-set input_x [expr {$pair_axis - 1.5 * $switch_pitch - 0.405}]
-set output_x 24.0
-set input_switches {{inn g1 p1 p1b} {inp g1 p2 p2b} {g2 inp p1 p1b} {g2 inn p2 p2b}}
-set output_switches {{a2 f2 p1 p1b} {a1 f1 p1 p1b} {f2 a1 p2 p2b} {f1 a2 p2 p2b}}
+# Chopper switches at 2 um pitch, NMOS halves below and PMOS halves right above them: output
+# O2 O1, input I1 I3 I2 I4, output O3 O4. The mirror image about the axis swaps the two phases.
+set switches [list \
+    -11.405 {a2 f2 p1 p1b} -9.405 {a1 f1 p1 p1b} \
+    -3.405 {inn g1 p1 p1b} -1.405 {inp g1 p2 p2b} 0.595 {g2 inp p1 p1b} 2.595 {g2 inn p2 p2b} \
+    8.595 {f2 a1 p2 p2b} 10.595 {f1 a2 p2 p2b}]
+set tie_left [expr {$axis - 16.0}]
+set tie_right [expr {$axis + 15.0}]
+
 row switch_n up
-tap ptap 0.0 1.0 0.5 vss up {0.5}
-foreach {group start} [list $input_switches $input_x $output_switches $output_x] {
-    set x $start
-    foreach switch $group {
-        lassign $switch left right gate_n gate_p
-        mos nmos_sw $x 0.13 0.5 1 [list $left $right] [list $gate_n]
-        set x [expr {$x + $switch_pitch}]
-    }
+foreach x [list 0.0 $tie_left $tie_right] {
+    tap ptap $x [expr {$x + 1.0}] 0.5 vss up [list [expr {$x + 0.5}]]
 }
-mos nmos_sw 33.0 0.13 0.5 1 {en vss} {en_n}
-mos nmos_l05 36.0 0.5 0.5 1 {ibias vss} {en_n}
-tap ptap 39.0 40.0 0.5 vss up {39.5}
+mos nmos_sw 3.0 0.13 0.5 1 {en vss} {en_n}
+mos nmos_l05 6.0 0.5 0.5 1 {ibias vss} {en_n}
+foreach {offset switch} $switches {
+    lassign $switch left right gate_n gate_p
+    mos nmos_sw [expr {$axis + $offset}] 0.13 0.5 1 [list $left $right] [list $gate_n]
+}
 
-# PMOS halves above, sharing the NMOS halves' channel
 row switch_p down
-tap ntap 0.0 1.0 1.0 vdd down {0.5}
-foreach {group start} [list $input_switches $input_x $output_switches $output_x] {
-    set x $start
-    foreach switch $group {
-        lassign $switch left right gate_n gate_p
-        mos pmos_sw $x 0.13 0.5 1 [list $left $right] [list $gate_p]
-        set x [expr {$x + $switch_pitch}]
-    }
+foreach x [list 0.0 $tie_left $tie_right] {
+    tap ntap $x [expr {$x + 1.0}] 1.0 vdd down [list [expr {$x + 0.5}]]
 }
-mos pmos_sw 33.0 0.13 0.5 1 {en vdd} {en_n}
-mos pmos_l05 36.0 0.5 0.5 1 {pbias vdd} {en}
-tap ntap 39.0 40.0 1.0 vdd down {39.5}
-well -1.0 41.0
+mos pmos_sw 3.0 0.13 0.5 1 {en vdd} {en_n}
+mos pmos_l05 6.0 0.5 0.5 1 {pbias vdd} {en}
+foreach {offset switch} $switches {
+    lassign $switch left right gate_n gate_p
+    mos pmos_sw [expr {$axis + $offset}] 0.13 0.5 1 [list $left $right] [list $gate_p]
+}
+well -1.0 [expr {$tie_right + 2.0}]
 
-# Current sources, common centroid MP1 MP2 MP2 MP1 with the well tie at the centre and a dummy at each end
+# Current sources, common centroid MP1 MP2 MP2 MP1 with the well tie on the axis and a dummy at each end
 row sources down
-tap ntap 0.0 1.0 5.0 vdd down {0.5}
-set x 2.0
+set x [expr {$axis - 37.63}]
+tap ntap $x [expr {$x + 1.0}] 5.0 vdd down [list [expr {$x + 0.5}]]
+well [expr {$x - 1.0}] [expr {$axis + 38.63}]
+set x [expr {$x + 2.0}]
 foreach {strips gate} {{vdd vdd} vdd {vdd a1} pbias {vdd a2} pbias} {
     mos pmos_l10_w5 $x 10 5 1 $strips [list $gate]
     set x [expr {$x + 11.68}]
 }
-tap ntap 37.13 38.13 5.0 vdd down {37.63}
-set x 39.22
+tap ntap [expr {$axis - 0.5}] [expr {$axis + 0.5}] 5.0 vdd down [list $axis]
+set x [expr {$axis + 1.59}]
 foreach {strips gate} {{a2 vdd} pbias {a1 vdd} pbias {vdd vdd} vdd} {
     mos pmos_l10_w5 $x 10 5 1 $strips [list $gate]
     set x [expr {$x + 11.68}]
 }
-tap ntap 74.26 75.26 5.0 vdd down {74.76}
-well -1.0 76.26
+tap ntap [expr {$x - 0.68}] [expr {$x + 0.32}] 5.0 vdd down [list [expr {$x - 0.18}]]
 
 # Folding cascodes, each in its own well on its source
 row cascodes down 1.5
-tap ntap 0.0 1.0 20.0 f1 down {0.5}
-mos pmos_l10_w20 3.0 10 20 1 {f1 out} {pcas}
-mos pmos_l10_w20 19.0 10 20 1 {nd f2} {pcas}
-tap ntap 31.68 32.68 20.0 f2 down {32.18}
-well -1.0 14.68
-well 17.0 33.68
+set x [expr {$axis - 16.34}]
+tap ntap $x [expr {$x + 1.0}] 20.0 f1 down [list [expr {$x + 0.5}]]
+mos pmos_l10_w20 [expr {$x + 3.0}] 10 20 1 {f1 out} {pcas}
+mos pmos_l10_w20 [expr {$x + 19.0}] 10 20 1 {nd f2} {pcas}
+tap ntap [expr {$x + 31.68}] [expr {$x + 32.68}] 20.0 f2 down [list [expr {$x + 32.18}]]
+well [expr {$x - 1.0}] [expr {$x + 14.68}]
+well [expr {$x + 17.0}] [expr {$x + 33.68}]
 
 # Bias diodes
 row bias down 1.5
@@ -232,7 +232,15 @@ tap ntap 47.2 48.2 2.0 vdd down {47.7}
 well -1.0 49.2
 
 set ports {vdd vss en_n inp inn out ibias p1 p1b p2 p2b}
-set local_columns [dict create g1 [expr {$pair_axis - 4.0}] g2 [expr {$pair_axis + 4.0}]]
+
+# Local columns on the axis side: mirrored pairs for g1 and g2, f1 and f2, two columns each for a1 and a2
+set local_columns [dict create g1 [list [expr {$axis - 4.0}]] g2 [list [expr {$axis + 4.0}]] \
+    a1 [list [expr {$axis - 5.0}] [expr {$axis + 5.0}]] a2 [list [expr {$axis - 6.0}] [expr {$axis + 6.0}]] \
+    f1 [list [expr {$axis - 7.0}]] f2 [list [expr {$axis + 7.0}]]]
+
+# Phase lines reach across the whole chopper row, so that each phase sees the same track length
+set reach [list [expr {$axis - 11.5}] [expr {$axis + 11.5}]]
+set track_reach [dict create p1 $reach p2 $reach p1b $reach p2b $reach]
 
 # ---------------------------------------------------------------------------
 # Channels: nets of the row below first, shared nets, then nets of the row above,
@@ -240,6 +248,29 @@ set local_columns [dict create g1 [expr {$pair_axis - 4.0}] g2 [expr {$pair_axis
 # ---------------------------------------------------------------------------
 
 set row_count [llength $rows]
+
+# The two phases of a chopper go to the two ends of their group of tracks, with the static lines
+# between them, so that they do not couple to each other over the whole row. A supply track, where
+# there is one, goes next to the other group to keep the phases off its signals.
+proc spread {nets supply_side} {
+    set first {}
+    set last {}
+    set middle {}
+    set supplies {}
+    foreach net $nets {
+        switch $net {
+            p1 - p1b {lappend first $net}
+            p2 - p2b {lappend last $net}
+            vdd - vss {lappend supplies $net}
+            default {lappend middle $net}
+        }
+    }
+    if {$supply_side eq "top"} {
+        return [concat $first $middle $last $supplies]
+    }
+    return [concat $supplies $first $middle $last]
+}
+
 set track_pitch 0.6
 set pad 0.16
 for {set channel 0} {$channel <= $row_count} {incr channel} {
@@ -256,17 +287,16 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     }
     set below [lsort -unique $below]
     set above [lsort -unique $above]
-    set order {}
+    set below_only {}
+    set shared {}
+    set above_only {}
     foreach net $below {
-        if {$net ni $above} {lappend order $net}
-    }
-    foreach net $below {
-        if {$net in $above} {lappend order $net}
+        if {$net ni $above} {lappend below_only $net} else {lappend shared $net}
     }
     foreach net $above {
-        if {$net ni $below} {lappend order $net}
+        if {$net ni $below} {lappend above_only $net}
     }
-    set channel_nets($channel) $order
+    set channel_nets($channel) [concat [spread $below_only top] $shared [spread $above_only bottom]]
 }
 
 # Vertical placement
@@ -387,17 +417,24 @@ if {$clashes > 0} {
 # Tracks and Metal3 columns
 # ---------------------------------------------------------------------------
 
-# A net gets a column when it uses more than one channel or is a port
-set column_x [expr {$right_edge + 3.0}]
-set columns [dict create]
+# A net gets a column when it uses more than one channel or is a port. The phase lines come last,
+# each between a vss and a vdd column, so that no phase line runs beside out or another phase line.
+set phase_block {vss p1 vdd p2 vss p1b vdd p2b vss}
+set spine {}
 foreach net [lsort [dict keys $channel_of]] {
     set used [lsort -unique [dict get $channel_of $net]]
-    if {[dict exists $local_columns $net]} {
-        dict set columns $net [dict get $local_columns $net]
-    } elseif {[llength $used] > 1 || $net in $ports} {
-        dict set columns $net $column_x
-        set column_x [expr {$column_x + 1.0}]
+    if {[dict exists $local_columns $net] || $net in $phase_block} {
+        continue
     }
+    if {[llength $used] > 1 || $net in $ports} {
+        lappend spine $net
+    }
+}
+set columns $local_columns
+set column_x [expr {$right_edge + 3.0}]
+foreach net [concat $spine $phase_block] {
+    dict lappend columns $net $column_x
+    set column_x [expr {$column_x + 1.0}]
 }
 set block_right [expr {$column_x + 1.0}]
 
@@ -410,14 +447,19 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
             }
         }
         if {[dict exists $columns $net]} {
-            lappend xs [dict get $columns $net]
+            lappend xs {*}[dict get $columns $net]
+        }
+        if {[dict exists $track_reach $net]} {
+            lappend xs {*}[dict get $track_reach $net]
         }
         set ty [track_y $channel $net]
         set low [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
         set high [expr {max([tcl::mathfunc::max {*}$xs] + 0.16, $low + 0.6)}]
         rect metal2 $low [expr {$ty - 0.15}] $high [expr {$ty + 0.15}]
         if {[dict exists $columns $net]} {
-            square via2 [dict get $columns $net] $ty 0.1
+            foreach x [dict get $columns $net] {
+                square via2 $x $ty 0.1
+            }
             lappend column_ys($net) $ty
         }
     }
@@ -425,14 +467,16 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
 
 # Port columns end at the top edge, every other one 1.5 um higher so that the labels stay apart
 set port_index 0
-dict for {net x} $columns {
+dict for {net xs} $columns {
     set low [expr {[tcl::mathfunc::min {*}$column_ys($net)] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}$column_ys($net)] + 0.3}]
     if {$net in $ports} {
         set high [expr {$top + 1.0 + ($port_index % 2) * 1.5}]
         incr port_index
     }
-    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    foreach x $xs {
+        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+    }
     if {$net in $ports} {
         pin $net metal3 [expr {$x - 0.2}] [expr {$high - 0.8}] [expr {$x + 0.2}] $high
     }
