@@ -112,7 +112,8 @@ layout-png: build/layout/grove_core.gds
 
 .PHONY: layout layout-png
 
-# grove_ea: one kit PCell variant per device size, then the Magic script
+# grove_ea: one kit PCell variant per device size, then the Magic script.
+# A variant depends on pcells.py only, so remove build/layout/ea_cells after changing its line.
 
 EA_PCELL_nmos_l60_w2 := nmos w=2u l=60u ng=1
 EA_PCELL_nmos_l60_w1 := nmos w=1u l=60u ng=1

@@ -1,4 +1,4 @@
-# grove_ea layout: rows of kit PCells, each row wired through Metal2 channels above and below it, Metal3 columns at the right
+# grove_ea layout: rows of kit PCells wired through Metal2 channels between the rows and Metal3 columns
 
 set build build/layout
 
