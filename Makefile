@@ -153,8 +153,16 @@ EA_PCELL_pmos_l10_w2 := pmos w=2u l=10u ng=1
 EA_PCELL_pmos_l17_w1 := pmos w=1.2u l=17.5u ng=1
 EA_CELLS := $(patsubst EA_PCELL_%,build/layout/ea_cells/%.gds,$(filter EA_PCELL_%,$(.VARIABLES)))
 
-layout: build/layout/grove_ea.gds
+layout: build/layout/grove_ea.gds build/layout/grove_ea.lvs.spice
 layout-png: layout-png-ea
+
+# LVS reference: the schematic netlist without its wire loads (cparasitic), whose place the
+# extracted wiring takes. The three loads stay in the schematic for the whole-chip benches.
+build/layout/grove_ea.lvs.spice: build/xschem/grove_ea.spice
+	@mkdir -p $(@D)
+	grep -v -w cparasitic $< > $@.tmp
+	@test $$(($$(wc -l < $<) - $$(wc -l < $@.tmp))) -eq 3 || { echo "expected three cparasitic lines in $<"; exit 1; }
+	mv $@.tmp $@
 
 build/layout/ea_cells/%.gds: layout/pcells.py
 	@mkdir -p $(@D)

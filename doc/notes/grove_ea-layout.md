@@ -57,9 +57,13 @@ The phase lines themselves are loaded unequally (p1 30.4 fF against p2 22.1 fF, 
 
 ## Checks
 
-`signoff run -j 2 signoff/grove_ea.toml` judges DRC, LVS, extraction and the row below. DRC with the kit's deck finds no violation (density is not run on this cell). LVS fails while the schematic still holds the wire loads, see below.
+`signoff run -j 2 signoff/grove_ea.toml` judges DRC, LVS, extraction, the row below and one planted fault. DRC with the kit's deck finds no violation (density is not run on this cell).
 
-Against a copy of `build/xschem/grove_ea.spice` without the three `cparasitic` lines, the same configuration passes every check: 39 devices and 11 ports match, with the dummies dropped and the units merged. Magic extracts 820 fF of wiring in all, 35.4 fF of it on out.
+The schematic holds three wire-load estimates (`cparasitic`) for the whole-chip benches, which the drawn block replaces with its real wiring. LVS therefore compares the layout with `build/layout/grove_ea.lvs.spice`, which `make layout` writes from the schematic netlist with those three lines taken out (the rule stops if it does not find exactly three). Against it every check passes: 39 devices and 11 ports match, with the dummies dropped and the units merged. Magic extracts 820 fF of wiring in all, 35.4 fF of it on out.
+
+The planted fault `tests/faults/ea_input_swap.patch` crosses the inputs of the input chopper's phase-1 switches in the layout script, so that both phases pass inp to g1; LVS reports g1 and g2 wired differently and the fault counts as caught.
+
+One run of that configuration after a fresh `make all layout`, on 2 cores, took 22 s of wall time and 39 s of CPU (2026-12-24).
 
 The row ea_offset runs `tb/blocks/ea.sp` on the extracted block. The bench feeds inp through 150 kohm and inn through 50 kohm (about the source impedances of vb and va in the core), sinks 0.3 uA from ibias, loads out with 30 pF to vdd and holds p1 high. A DC servo through 1 GH sets out at vdd - 0.6 V, about where vg sits, and the test signal reaches inn through 1 kF, so the loop is open at 1 mHz. Before it prints, the bench checks that out is within 50 mV of its target, that the tail node is between 0.15 and 0.6 V (so MNT is saturated and carries its mirror ratio of ibias) and that the block draws 2 to 8 uA. It prints the input offset of the phase and the open-loop gain at 1 mHz.
 
@@ -73,11 +77,11 @@ The row asks for 5 mV at most in every sample, the offset of one phase that the 
 
 ## Schematic changes for the drawn block
 
-LVS needs one change, and the simulations of the schematic follow the layout better with a second.
+LVS would need one change, and the simulations of the schematic would follow the layout better with a second. Neither is made in the schematic yet.
 
 | Change in xschem/grove_ea.sch | Reason |
 |---|---|
-| Delete WOUT, WG1 and WG2 | They are ideal wire-load estimates. signoff refuses ideal elements in a schematic that is compared with a layout, and the extracted netlist carries the real wiring |
+| Delete WOUT, WG1 and WG2 (not done: the LVS reference leaves them out instead) | They are ideal wire-load estimates. signoff refuses ideal elements in a schematic that is compared with a layout, and the extracted netlist carries the real wiring |
 | MP1 and MP2 to ng=2, ML1 and ML2 to ng=2 (same w and l) | The layout splits them into 5 um and 1 um fingers. LVS ignores ng, but the model does not: at the same total width the 5 um PMOS fingers carry 2.8 % more and the 1 um NMOS fingers 3.3 % less |
 
 With the second change the schematic gives the extracted figures within 0.1 mV and 0.1 dB (idd 4.4834 uA both ways at tt), while the present schematic gives 4.39 uA and an offset of 0.10 mV. The schematic holds no rhigh resistor or MIM capacitor since the cascode bias revision, so the layout has none.
