@@ -47,9 +47,14 @@ check-tools:
 signoff: all
 	signoff run signoff/grove.toml
 
-# all of CI: build, our tools' tests, then the whole sign-off
-test: all check-tools
-	signoff run signoff/grove.toml
+# all of CI: build, our tools' tests, the drawn blocks' sign-off, then the whole sign-off;
+# every run goes on after a failure so that CI shows them all
+test: all check-tools layout
+	status=0; \
+	signoff run signoff/grove_core.toml || status=1; \
+	signoff run signoff/grove_ea.toml || status=1; \
+	signoff run signoff/grove.toml || status=1; \
+	exit $$status
 
 # Crossings of the specification's ranges, run by hand; the table goes into the README
 
@@ -190,8 +195,8 @@ build/layout/grove_ea.lvs.spice: build/xschem/grove_ea.spice
 	mv $@.tmp $@
 
 build/layout/ea_cells/%.gds: layout/pcells.py
-	@mkdir -p $(@D)
-	klayout -b -rd pcell=$(firstword $(EA_PCELL_$*)) -rd name=$* -rd "params=$(wordlist 2,9,$(EA_PCELL_$*))" \
+	@mkdir -p $(@D)/$*.tmp
+	TMPDIR=$(CURDIR)/$(@D)/$*.tmp klayout -b -rd pcell=$(firstword $(EA_PCELL_$*)) -rd name=$* -rd "params=$(wordlist 2,9,$(EA_PCELL_$*))" \
 	  -rd out=$@ -r layout/pcells.py > build/layout/ea_cells/$*.log 2>&1
 
 build/layout/grove_ea.gds: layout/grove_ea.tcl $(EA_CELLS)

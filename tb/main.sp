@@ -40,7 +40,7 @@ cload vref 0 10p
 .control
 set num_threads=1
 .include inc/corner_start.inc
-save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.ok) v(xgrove.p1) v(xgrove.p2)
+save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.follow) v(xgrove.ok) v(xgrove.p1) v(xgrove.p2)
 
 * We run four periods to find the chopped mean of the core output, then
 * start again with the filter charged to it, because the filter would take
@@ -110,21 +110,23 @@ meas tran vref_mean avg v(vref) from=50u to=100u
 meas tran supply_current avg i(vsupply) from=50u to=100u
 meas tran ok_min min v(xgrove.ok) from=50u to=100u
 meas tran fast_max max v(xgrove.fast) from=0 to=100u
+meas tran follow_max max v(xgrove.follow) from=0 to=100u
 meas tran tap_ripple_pp pp v(xgrove.tap) from=50u to=100u
 let idd = -supply_current * 1e6
 meas tran supply_mean avg v(supply) from=50u to=100u
 let supply_half = supply_mean / 2
 
-* state reached: run complete, regulating, start-up released, filter bypass off
+* state reached: run complete, regulating, start-up released, filter bypass
+* off and the buffer out of its follow mode (count bit 6 set)
 let run_end = time[length(time) - 1]
 if run_end lt 99.999e-6
   echo "wrong state: the transient stopped at $&run_end s"
   quit 1
 end
 let regulating = (vref_mean gt 0.55) and (vref_mean lt 0.65) and (idd gt 4) and (idd lt 16)
-let released = (ok_min gt supply_half) and (fast_max lt 0.1)
+let released = (ok_min gt supply_half) and (fast_max lt 0.1) and (follow_max lt 0.1)
 if (regulating and released) eq 0
-  echo "wrong state: vref $&vref_mean V, supply current $&idd uA, ok down to $&ok_min V, fast up to $&fast_max V"
+  echo "wrong state: vref $&vref_mean V, supply current $&idd uA, ok down to $&ok_min V, fast up to $&fast_max V, follow up to $&follow_max V"
   quit 1
 end
 

@@ -28,7 +28,7 @@ cload vref 0 10p
 
 .control
 set num_threads=1
-save v(vref) v(supply) v(xgrove.fast) v(xgrove.ok) v(xgrove.va) v(xgrove.xcore.nq) i(vsupply)
+save v(vref) v(supply) v(xgrove.fast) v(xgrove.follow) v(xgrove.ok) v(xgrove.va) v(xgrove.xcore.nq) i(vsupply)
 
 * The output is meant to be the mean of both chopper phases, but with the
 * clock held high the operating point does not converge (Newton, gmin and

@@ -23,7 +23,7 @@ cload vref 0 10p
 
 .control
 set num_threads=1
-save v(vref) v(supply) v(xgrove.fast) v(xgrove.ok) i(vsupply)
+save v(vref) v(supply) v(xgrove.fast) v(xgrove.follow) v(xgrove.ok) i(vsupply)
 
 * regulating state at 27 C
 set temp = 27

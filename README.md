@@ -119,6 +119,21 @@ The lock's three corners pair slow transistors with cold and fast with hot. `mak
 
 The table above was written by `make crossings` on the revised core. At ss_hot and ff_hot_low (85 C at 1.14 V) the operating point of the whole-chip static benches (core, noise, psrr, stab_core, stab_buf) fails, so those benches give no figure there and their rows are missing from the table; trim, which starts at 27 C and sweeps to the corner's temperature, gives figures there. At ff_cold, ss_cold_bcs and ff_hot_wcs the static benches converge. In that run the two seq rows asked for exactly 96 while the bench measures 96.0002 to 96.0004 periods, and buf_off (0.013 mV) was refused for its unit; both rows were corrected afterwards and not run again. The gaps are listed in `signoff/pending`.
 
+## Layout
+
+grove_core and grove_ea are drawn, each by one Magic script under `layout/` that places the kit's PCells (made one KLayout session each by `layout/pcells.py`) and wires them with plain boxes; `make layout` writes the GDS into `build/layout/`, and `make layout-png` the pictures below. Each has its own sign-off configuration of kind analog, which `make test` runs before the whole reference:
+
+| Block | Configuration | Checks | Row on the extracted block | Planted fault | Notes |
+|---|---|---|---|---|---|
+| grove_core, about 117,000 um2 | signoff/grove_core.toml | DRC, LVS (257 devices, 26 ports), extraction (capacitance, 2668 fF of wiring) | core_current, 3 to 11 uA, at tt, slow_cold and fast_hot (tb/blocks/core_op.sp) | tests/faults/core_q_swap.patch: two units of the bipolar array swapped between Q1 and Q2 | doc/notes/grove_core-layout.md |
+| grove_ea, about 13,300 um2 | signoff/grove_ea.toml | DRC, LVS (39 devices, 11 ports), extraction (820 fF of wiring) | ea_offset, 5 mV at most over 30 samples at each corner, 1.69 mV at worst (tb/blocks/ea.sp) | tests/faults/ea_input_swap.patch: the input chopper's phase-1 switches take their inputs crossed | doc/notes/grove_ea-layout.md |
+
+Both configurations ended in SIGNOFF PASS after a fresh `make all layout` (2026-12-24; about 20 s of wall time and 40 s of CPU each on 2 cores). LVS compares each layout with the schematic netlist less its `cparasitic` wire-load estimates, which the drawn wiring replaces (doc/notes/grove_core-lvs-wire-loads.md); the estimates stay in the schematics for the whole-chip benches. The whole-chip rows still run on the schematics: the extracted blocks are not in `signoff/grove.toml` yet (`extracted_core` in `signoff/pending`). The bipolar and resistor arrays of grove_core are common-centroid with dummy rings and ends, and the input pair, current sources and chopper switches of grove_ea are symmetric about one axis.
+
+![grove_core layout](doc/layout/grove_core.png)
+
+![grove_ea layout](doc/layout/grove_ea.png)
+
 ## Getting started
 
 The project needs the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, ngspice 45, xschem, Yosys with read_slang, Tcl 8.6, OpenROAD with the stock flow under `$FLOW_HOME`, and `signoff`, the project's sign-off tool. On a fresh machine of this kind, build everything and run the whole reference at typical with
@@ -127,13 +142,13 @@ The project needs the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT`, ngspice 45, xsch
 make all && signoff sim signoff/grove.toml main --corner tt --samples 0
 ```
 
-and run all of CI (the build, the tests of our own tools and the whole sign-off) with
+and run all of CI (the build and layout, the tests of our own tools, the two drawn blocks' sign-off and the whole sign-off) with
 
 ```
 make test
 ```
 
-`signoff run signoff/grove.toml` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not built yet.
+Each `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not built yet.
 
 Two more targets run outside CI and their results are recorded below: `make crossings` (the specification's other pairings of process, supply and temperature) and `make order` (the clock arriving late, and a short low pulse on en).
 
