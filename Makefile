@@ -78,10 +78,14 @@ crossings: all
 order: all
 	signoff sim signoff/grove_order.toml late_clock en_glitch --corner tt -j 2 --out build/signoff/order
 
+# one slow_cold start recorded to 2.5 ms, about an hour of CPU; the figures go into the README
+long-start: all
+	signoff sim signoff/grove_long.toml startup_long --corner slow_cold -j 1 --out build/signoff/long
+
 clean:
 	rm -rf build
 
-.PHONY: all check-tools signoff test clean crossings order
+.PHONY: all check-tools signoff test clean crossings order long-start
 
 # grove_seq on the stock OpenROAD flow, routed under build/flow
 
