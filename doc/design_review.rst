@@ -216,7 +216,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - The sink is off while the buffer follows, and the hand-over comes before fast falls.
      - tap_filt_mv and filt_vref_mv printed just before the hand-over
-     - filter output minus vref 0.013 to 0.12 mV; tap minus filter output 1.25 to 3.86 mV against 1 mV aimed at, cause not found (handover_tap_error in signoff/pending)
+     - filter output minus vref 0.013 to 0.12 mV; tap minus filter output 1.25 to 3.86 mV against 1 mV aimed at, because the tap is still rising with a 61 to 71 us time constant (its 600 kohm source into the bypassed filter), not because of a load (doc/notes/start-tap-time-constant.md; handover_tap_error in signoff/pending)
    * - E2
      - The final-value check rejected good runs.
      - serious
@@ -234,7 +234,7 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - minor
      - None in the circuit; the behaviour is recorded.
      - late_clock (make order), outside CI
-     - ok at 55.3 us, vref 0.4985 V before the clock arrives (not explained, listed), then hand-over 0.535 ms, release 0.695 ms, settle 0.537 ms, largest vref 0.6002 V
+     - ok at 55.3 us, vref 0.4985 V before the clock arrives (the tap still rising with its 71 us time constant, doc/notes/start-tap-time-constant.md), then hand-over 0.535 ms, release 0.695 ms, settle 0.537 ms, largest vref 0.6002 V
    * - E5
      - A 100 ns low pulse on en re-bypasses the filter.
      - minor

@@ -70,13 +70,13 @@ Each start bench records until 50 us after the bypass is released, and longer in
 | tail current when ok rises, fraction of final | 0.807 | 0.857 | 0.810 | 0.806 | 0.859 | 0.799 |
 | record after the release (50 us parts) | 1 | 4 | 1 | 1 | 3 | 1 |
 
-The settle times are counted from the start of the ramp and from the enable edge. Each ends about 45 us after the hand-over, or, at slow_cold, within the release step. The tap sits 1.3 to 3.9 mV above the filter output just before the hand-over, more than the 1 mV aimed at, and the cause is not found yet (signoff/pending).
+The settle times are counted from the start of the ramp and from the enable edge. Each ends about 45 us after the hand-over, or, at slow_cold, within the release step. The tap sits 1.3 to 3.9 mV above the filter output just before the hand-over, more than the 1 mV aimed at, because it is still rising then with a time constant of about 61 to 71 us at tt (its 600 kohm source into the bypassed filter); nothing loads it (doc/notes/start-tap-time-constant.md, signoff/pending).
 
 ## Clock and enable order
 
 `make order` runs two starts that the radio can make, at tt, outside CI (`signoff sim signoff/grove_order.toml late_clock en_glitch --corner tt`, schematic).
 
-The crystal oscillator that makes the clock is fed from this reference, so in the radio the clock comes after enable. In `late_clock` the supply and en ramp up over 10 us and the clock starts at 210 us. ok rises at 55.3 us as usual, but the sequencer's reset synchroniser needs clock edges, so fast and follow stay high and the buffer follows the bypassed tap. With the chopper held in one phase the output sits at 0.4985 V from 160 to 209 us, 100 mV below its final value, which is far more than an unchopped amplifier offset would give; the cause is not found yet and is listed in `signoff/pending`. Once the clock runs the start completes as from a ramp: hand-over at 0.535 ms, release at 0.695 ms, settle 0.537 ms, final value 0.59952 V, largest vref after ok 0.60023 V, tail current when ok rises 0.804 of its final value.
+The crystal oscillator that makes the clock is fed from this reference, so in the radio the clock comes after enable. In `late_clock` the supply and en ramp up over 10 us and the clock starts at 210 us. ok rises at 55.3 us as usual, but the sequencer's reset synchroniser needs clock edges, so fast and follow stay high and the buffer follows the bypassed tap. With the chopper held in one phase the output averages 0.4985 V from 160 to 209 us, 100 mV below its final value. That is not an unchopped offset: the tap, whose source is the 600 kohm of the R3 string below it, is still charging the bypassed filter's 88 pF with a time constant of about 71 us, as a hand run with the clock held low throughout shows (0.5351 V at 200 us, 0.5835 V at 299 us; doc/notes/start-tap-time-constant.md). Once the clock runs the start completes as from a ramp: hand-over at 0.535 ms, release at 0.695 ms, settle 0.537 ms, final value 0.59952 V, largest vref after ok 0.60023 V, tail current when ok rises 0.804 of its final value.
 
 In `en_glitch` the reference runs with the sequencer done and en goes low for 100 ns at 20 us. ok stays high (its lowest is 1.176 V), but the sequencer resets at once, so fast rises and the filter is bypassed again until 487.5 us after the pulse. The output stays between 0.59880 and 0.60264 V in the 80 us after the pulse, and the 200 kHz component from 30 to 80 us after it is 0.59 uV, while the output moves by 1.5 mV over that window. The design review expected about 1.2 mV of ripple there for a 5 mV amplifier offset; the nominal circuit has far less offset, and main's tap carries about 1 mV peak to peak at tt rather than the 40 mV that such an offset would give. Mismatch samples were not run. The sequencer's reset on en is left as it is.
 

@@ -10,7 +10,7 @@ A p device would put its gate-overlap current (and, with its well on vdd, a junc
 
 ## The pole in bypass mode
 
-A fast pole of 25 to 35 kHz was targeted. With a stiff source the bypassed ladder's slow mode is 16 kHz at tt and 27 kHz at fast_hot (scratch run with the 300 kohm removed). The 300 kohm tap source cannot be bypassed, however, and it charges C1 + C2 (88 pF). That alone limits the slow mode to about 6 kHz. In the bench, the bypassed ladder's modes are:
+A fast pole of 25 to 35 kHz was targeted. With a stiff source the bypassed ladder's slow mode is 16 kHz at tt and 27 kHz at fast_hot (scratch run with the 300 kohm removed). The 300 kohm tap source cannot be bypassed, however, and it charges C1 + C2 (88 pF). That alone limits the slow mode to about 6 kHz. (In the whole chip the tap's source is about 600 kohm, the R3 string below it, and the bypassed slow mode is 2.63 kHz at tt; see start-tap-time-constant.md.) In the bench, the bypassed ladder's modes are:
 
 | Corner | Slow mode | Fast mode | Loss at 200 kHz, source to out |
 |---|---|---|---|
