@@ -14,7 +14,7 @@ A current-mode (Banba) core sums a PTAT and a CTAT current in three cascoded PMO
 
 ## Results
 
-Every figure below comes from the schematic netlists (the layout is not in the sign-off yet) and from the `signoff run` of `make test` on commit aaaf1fe in a fresh clone, with 30 samples where a row has samples, except the start figures, which come from `signoff sim signoff/grove.toml startup enable` runs of the same decks and netlists. The model rows come from the real-number model, as marked. Rows marked open are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic netlists (the drawn blocks are signed off on their own, but the whole-chip rows do not use their extracted netlists yet) and from the `signoff run signoff/grove.toml` of `make test` on commit 627ff35 in a fresh clone, with 30 samples where a row has samples; the start figures come from the same run, where startup and enable run at all three corners. The model rows come from the real-number model, as marked. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -22,7 +22,7 @@ Every figure below comes from the schematic netlists (the layout is not in the s
 | idd | 12 uA at most | 10.18 uA | | | main | met |
 | vref | 0.585 to 0.615 V | 0.599653 V | 0.601491 V | 0.596116 V | main | met |
 | spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.464 % over 30 samples | | | main | met |
-| ripple | 100 uV peak | 0.004 uV; 0.32 to 6.9 uV over 30 samples | 0.009 uV; 0.31 to 6.0 uV over 30 samples | 0.061 uV; 0.30 to 8.0 uV over 27 samples, samples 1 and 7 give no figure and sample 30 was not finished when read | main | open |
+| ripple | 100 uV peak | 0.003 uV; 0.32 to 6.9 uV over 30 samples | 0.008 uV; 0.31 to 6.0 uV over 30 samples | 0.061 uV; 0.30 to 8.0 uV over 29 samples, sample 7 gives no figure (doc/notes/main-fast-hot-samples.md) | main | open |
 | tc | 50 ppm/C | 7.87 | 33.95 | 31.94 | tc | met |
 | tc_stretch | 30 ppm/C | 7.87 | 33.95 | 31.94 | tc | missed at slow_cold and fast_hot (stretch, gates nothing) |
 | noise | 40 uVrms | 27.29 | 25.66 | 31.57 | noise (.noise estimate) | met |
@@ -185,11 +185,15 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 | trim | all 16 codes, each solved at 27 C and carried to the corner's temperature by a sweep | trim_low_pct, trim_high_pct, step_min_pct, step_max_pct, out_of_order | 245 s for the three corners |
 | core | operating point, 30 samples at tt for the bipolar matching | dvbe_mv, vb_minus_va_mv, core_margin_mv, ea_margin_mv, ok_fraction | 34 s for the three corners, 5 to 20 s a sample |
 | startup_off | grove_startup alone, released, vg held | vg_leak_na | under 1 s |
-| startup, enable | from a supply ramp, or from enable after a ramp with en low, to 50 to 400 us after the filter bypass is released, clock running | settle_ms, ok_ms, handover_ms, release_ms, tap_filt_mv, filt_vref_mv, tail_ua, tail_fraction, vref_peak_v, vref_final_v, supply_ua | 36 to 45 min a run with eight runs sharing 8 cores (290,000 to 390,000 Newton iterations) |
+| startup, enable | from a supply ramp, or from enable after a ramp with en low, to 50 to 400 us after the filter bypass is released, clock running | settle_ms, ok_ms, handover_ms, release_ms, tap_filt_mv, filt_vref_mv, tail_ua, tail_fraction, vref_peak_v, vref_final_v, supply_ua | transient analysis time of the CI run of 627ff35: startup 1461, 1774 and 1405 s, enable 1508, 1750 and 1400 s at tt, slow_cold and fast_hot (290,000 to 386,000 Newton iterations), with the rest of the sign-off sharing 8 cores |
 | logic_flow | grove_seq through the stock OpenROAD flow at the slow and fast corners with a 5 % derate, then OpenSTA on the routed database (doc/notes/grove_seq-flow.md) | setup_slack_ns, hold_slack_ns, route_violations | about 75 s |
 | tests/tools/*.test | the ripple measurement (tb/inc/ripple.inc), the noise report, the FM figures, the netlist writer and the crossings table writer, each on inputs with a known answer and on missing or garbled ones | | seconds, in `make check-tools` |
 
 Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. Below 27 C the static benches and main reach their corner from a `dc temp` sweep out of 27 C (tb/inc/corner_start.inc, doc/notes/corner-operating-point.md). The times are the user CPU time of `signoff sim` runs with one ngspice thread a run, on a machine shared with other runs, so they are upper figures.
+
+## CI time
+
+`bash .ci/run` on a fresh clone of 627ff35, with an empty HOME and `../shared` beside it, on this 8-core machine (2026-12-24): green, 56 min 39 s of wall time and 332 min of CPU (19,817 s user and 74 s system, from `/usr/bin/time -v`). One single-thread simulation of our own (the long start below) ran beside it the whole time, so these are upper figures for an idle machine. The sign-off's CPU time was 181 minutes before the start benches; the six start runs add about 155 minutes. On a machine with 2 cores the same work would need about 170 minutes of wall time, more than the 120 minutes that CI may take, so a 2-core machine cannot run this CI in time today.
 
 ## Layout of the repository
 
