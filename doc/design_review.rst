@@ -221,8 +221,8 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - The final-value check rejected good runs.
      - serious
      - The final value is the mean of the tap plus the buffer's offset, to which the filter settles once its bypass is open. The record goes on in 50 us parts until the output's own mean is within 0.25 % of it.
-     - a slow_cold start recorded to 2.5 ms, outside CI
-     - see the README's start section
+     - a slow_cold start recorded to 2.5 ms, outside CI (make long-start)
+     - the short record's final value is 0.020 % under the long record's and its settle time 2.9 us shorter, inside 0.05 % and 20 us
    * - E3
      - The start benches add to CI time.
      - minor

@@ -72,6 +72,15 @@ Each start bench records until 50 us after the bypass is released, and longer in
 
 The settle times are counted from the start of the ramp and from the enable edge. Each ends about 45 us after the hand-over, or, at slow_cold, within the release step. The tap sits 1.3 to 3.9 mV above the filter output just before the hand-over, more than the 1 mV aimed at, because it is still rising then with a time constant of about 61 to 71 us at tt (its 600 kohm source into the bypassed filter); nothing loads it (doc/notes/start-tap-time-constant.md, signoff/pending).
 
+### Long record
+
+`make long-start` runs the startup bench once at slow_cold and records on to 2.5 ms after the start (tb/startup_long.sp, `signoff sim signoff/grove_long.toml startup_long --corner slow_cold`, schematic, outside CI; 81 min of CPU, 1,144,000 Newton iterations). The short record's figures agree with the long record's:
+
+| Figure | short record (to 0.768 ms) | long record (to 2.5 ms) | difference | bound |
+|---|---|---|---|---|
+| final value | 0.601724 V (tap mean plus buffer offset) | 0.601844 V (output mean over the last 50 us) | -0.020 % | 0.05 % |
+| settle, 0.5 % | 0.5351 ms | 0.5380 ms | 2.9 us | 20 us |
+
 ## Clock and enable order
 
 `make order` runs two starts that the radio can make, at tt, outside CI (`signoff sim signoff/grove_order.toml late_clock en_glitch --corner tt`, schematic).
@@ -193,7 +202,7 @@ Each bench checks the state it reached before it prints a figure (doc/notes/benc
 
 ## CI time
 
-`bash .ci/run` on a fresh clone of 627ff35, with an empty HOME and `../shared` beside it, on this 8-core machine (2026-12-24): green, 56 min 39 s of wall time and 332 min of CPU (19,817 s user and 74 s system, from `/usr/bin/time -v`). One single-thread simulation of our own (the long start below) ran beside it the whole time, so these are upper figures for an idle machine. The sign-off's CPU time was 181 minutes before the start benches; the six start runs add about 155 minutes. On a machine with 2 cores the same work would need about 170 minutes of wall time, more than the 120 minutes that CI may take, so a 2-core machine cannot run this CI in time today.
+`bash .ci/run` on a fresh clone of 627ff35, with an empty HOME and `../shared` beside it, on this 8-core machine (2026-12-24): green, 56 min 39 s of wall time and 332 min of CPU (19,817 s user and 74 s system, from `/usr/bin/time -v`). One single-thread simulation of our own (the long start above) ran beside it the whole time, so these are upper figures for an idle machine. The sign-off's CPU time was 181 minutes before the start benches; the six start runs add about 155 minutes. On a machine with 2 cores the same work would need about 170 minutes of wall time, more than the 120 minutes that CI may take, so a 2-core machine cannot run this CI in time today.
 
 ## Layout of the repository
 
