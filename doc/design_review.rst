@@ -84,13 +84,13 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - minor
      - main starts from the operating point with the sequencer done and the filter charged to the chopped mean, and records 30 periods.
      - the CPU time of each bench in the README
-     - main 280 s a sample with breakpoints at every clock edge, tc 85 s, trim 47 s and noise 8 s at tt; a failed run at a corner stops after 100 to 265 s; startup and enable took 80 to 88 minutes of CPU a run on a loaded machine and run from signoff/grove_start.toml, outside CI
+     - main about 100 s a run at each corner; startup and enable in CI at all three corners with 1400 to 1774 s of transient analysis a run; the clean-clone CI run of 627ff35 took 56 min 39 s and 332 min of CPU on 8 cores
    * - P1
      - The output cascode cannot hold its source above va when warm: va falls to about 0.46 V at 85 C while the top of R3 must reach 0.617 V.
      - serious
      - Already in the first cut: one cascode bias referred to vdd for all three branches, so the mirror drains match whatever va and the tap voltage are.
      - tc, psrr
-     - tc 7.8, 33.8 and 31.7 ppm/C at tt, slow_cold and fast_hot (limit 50)
+     - tc 7.87, 33.95 and 31.94 ppm/C at tt, slow_cold and fast_hot (limit 50); at 85 C on 1.14 V (outside the lock's corners) the core bench, reached by a temperature sweep, shows the output cascode CO 15.7 mV over saturation and the amplifier's ML1C at -19.7 mV, under the 50 mV of the headroom rows, so the case still holds there (crossings in signoff/pending)
    * - P2
      - No row checks the trim codes, so a swapped trim bit or a short range passes every locked row.
      - serious

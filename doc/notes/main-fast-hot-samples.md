@@ -22,7 +22,7 @@ What was run on the deck of that sample, each a hand run of the first transient 
 |---|---|
 | plain `op` of the same netlist | converges by direct Newton in 2 s of CPU: vref 0.59777 V, tap 0.59787 V, fast and follow under 5 uV, ok high, 11.92 uA |
 | `op` at 84.9 C in place of 85 C | fails (gmin and source stepping, then the transient op) |
-| 1. solver options on the transient: itl1 3000, gear integration, abstol 1e-11, vntol 1e-5, gmin 1e-11, 100 gmin steps, the Sparse 1.3 solver in place of KLU | all fail in the same way |
+| 1. solver options on the transient: itl1 3000, gear integration, abstol 1e-11, vntol 1e-5, gmin 1e-11, 100 gmin steps, ngspice's default stepping (dynamic gmin, true gmin, then source stepping), the Sparse 1.3 solver in place of KLU | all fail in the same way |
 | 2. the filter's start: no `.ic` at all, or the sequencer's `.ic` alone | both converge (tap mean 0.59942 V over 10 to 20 us) |
 | | `.ic` on the filter nodes only (with or without vref), on n1 only, or at the filter value of the plain `op`; or the `.ic` replaced by a 1 mS pull to the start value that fades out in 1 ns | all fail |
 | 3. the analog hints from a `dc temp` sweep out of 27 C (the cold corners' start, run at 85 C) | the sweep reaches 85 C, the `op` and the transient op after it fail |
