@@ -59,19 +59,35 @@ test: all check-tools layout
 # Crossings of the specification's ranges, run by hand; the table goes into the README
 
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSING_BENCHES := core noise psrr stab_core stab_buf trim startup_off clkgen seq tapsel filter buf
+CROSSING_BENCHES := trim startup_off clkgen seq tapsel filter buf
 
-# main and the ramp start at 85 C on 1.14 V, where the lock's corners do not reach
+# The whole-chip static benches run in a call of their own at the crossings where their
+# operating point converges, because signoff writes no value of a row for any corner once
+# one of its runs has failed; at 85 C on 1.14 V they run in another call, which shows the
+# failure in the log and leaves their cells empty in the table.
+STATIC_BENCHES := core noise psrr stab_core stab_buf
+STATIC_CORNERS := ff_cold ss_cold_bcs ff_hot_wcs
+
+# main, the ramp start and the static benches at 85 C on 1.14 V, where the lock's corners do not reach
 HOT_LOW_CORNERS := ss_hot ff_hot_low
 HOT_LOW_BENCHES := main startup
 
+csv = $(subst $(eval) ,$(comma),$(1))
+
 crossings: all
-	signoff sim signoff/grove_crossings.toml $(CROSSING_BENCHES) --corner $(subst $(eval) ,$(comma),$(CROSSING_CORNERS)) \
-	  --samples 0 -j 2 --out build/signoff/crossings > build/crossings.log 2>&1; status=$$?; \
-	signoff sim signoff/grove_crossings.toml $(HOT_LOW_BENCHES) --corner $(subst $(eval) ,$(comma),$(HOT_LOW_CORNERS)) \
+	status=0; \
+	signoff sim signoff/grove_crossings.toml $(CROSSING_BENCHES) --corner $(call csv,$(CROSSING_CORNERS)) \
+	  --samples 0 -j 2 --out build/signoff/crossings > build/crossings.log 2>&1 || status=1; \
+	signoff sim signoff/grove_crossings.toml $(STATIC_BENCHES) --corner $(call csv,$(STATIC_CORNERS)) \
+	  --samples 0 -j 4 --out build/signoff/crossings_static >> build/crossings.log 2>&1 || status=1; \
+	signoff sim signoff/grove_crossings.toml $(STATIC_BENCHES) --corner $(call csv,$(HOT_LOW_CORNERS)) \
+	  --samples 0 -j 4 --out build/signoff/crossings_static_hot_low >> build/crossings.log 2>&1 || status=1; \
+	signoff sim signoff/grove_crossings.toml $(HOT_LOW_BENCHES) --corner $(call csv,$(HOT_LOW_CORNERS)) \
 	  --samples 0 -j 4 --out build/signoff/crossings_hot_low >> build/crossings.log 2>&1 || status=1; \
 	cat build/crossings.log; \
-	{ cat build/signoff/crossings/spec/values.csv; tail -n +2 build/signoff/crossings_hot_low/spec/values.csv; } > build/crossings_values.csv && \
+	{ cat build/signoff/crossings/spec/values.csv; \
+	  for run in crossings_static crossings_hot_low; do tail -n +2 build/signoff/$$run/spec/values.csv; done; \
+	} > build/crossings_values.csv && \
 	tclsh tools/crossings_table.tcl build/crossings_values.csv README.md $(CROSSING_CORNERS) && exit $$status
 
 # Clock 200 us after enable, and a 100 ns low pulse on en, at tt; the figures go into the README

@@ -110,23 +110,45 @@ The lock's three corners pair slow transistors with cold and fast with hot. `mak
 <!-- crossings begin -->
 | Row | Unit | ss_hot | ff_cold | ff_hot_low | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|
-| trim_low | % | -3.33029 | -3.38748 | -3.36185 | -3.38795 | -3.32684 |
-| trim_high | % | 2.91469 | 2.96347 | 2.93979 | 2.96442 | 2.90893 |
-| trim_step_min | % | 0.416173 | 0.423166 | 0.419575 | 0.423466 | 0.414991 |
-| trim_step_max | % | 0.416481 | 0.424094 | 0.421397 | 0.423559 | 0.41789 |
+| trim_low | % | -3.33071 | -3.38746 | -3.36219 | -3.38795 | -3.3269 |
+| trim_high | % | 2.91531 | 2.96344 | 2.9403 | 2.9644 | 2.90896 |
+| trim_step_min | % | 0.416233 | 0.423151 | 0.419664 | 0.42346 | 0.41501 |
+| trim_step_max | % | 0.416569 | 0.424117 | 0.421479 | 0.423565 | 0.417912 |
 | trim_order |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | startup_leak | nA | 0.00131022 | 0.00108104 | 0.00267339 | 0.00108047 | 0.00307701 |
 | clkgen_dead_12 | ns | 27.84 | 13.19 | 17.1 | 19.58 | 15.57 |
 | clkgen_dead_21 | ns | 27.78 | 13.37 | 17.28 | 19.56 | 15.51 |
 | seq_cycles_ok |  | 96.0004 | 96.0004 | 96.0002 | 96.0004 | 96.0002 |
-| seq_cycles_en |  | 96.00034 | 96.0003 | 96.0003 | 96.00036 | 96.00028 |
+| seq_cycles_en |  | 96.00034 | 96.0003 | 96.0003 | 96.00034 | 96.00028 |
 | tapsel_path | kohm | 21.5025 | 11.5972 | 10.6357 | 29.4806 | 8.92532 |
 | filter_attenuation | dB | 83.77442 | 75.62421 | 71.43161 | 75.62425 | 83.77438 |
 | filter_release | % | 0.003756003 | 0.01703941 | 0.02202043 | 0.01340359 | 0.01330501 |
-| buf_pm | deg | 61.6604 | 65.7342 | 62.1249 | 63.57 | 67.6835 |
+| buf_pm | deg | 61.737 | 65.6324 | 62.0978 | 63.4591 | 67.6007 |
+| buf_off | mV | 0.0056594899355 | 0.0020119903533 | 0.0604289724 | 0.00014075406916 | 0.060553170919 |
+| noise | uV | no figure | 26.557 | no figure | 29.4351 | 28.3274 |
+| noise_stretch | uV | no figure | 26.557 | no figure | 29.4351 | 28.3274 |
+| psrr | dB | no figure | 60.87554 | no figure | 56.12683 | 63.52566 |
+| pm_core | deg | no figure | 69.0951 | no figure | 70.4772 | 77.5785 |
+| pm_buf | deg | no figure | 66.2874 | no figure | 64.0302 | 67.4584 |
+| fast_noise | V | no figure | 1.12598e-07 | no figure | 6.18618e-09 | 4.68736e-06 |
+| fast_psrr | V | no figure | 1.12598e-07 | no figure | 6.18618e-09 | 4.68736e-06 |
+| fast_stab_core | V | no figure | 1.12598e-07 | no figure | 6.18618e-09 | 4.68736e-06 |
+| fast_stab_buf | V | no figure | 1.12598e-07 | no figure | 6.18618e-09 | 4.68736e-06 |
+| core_crossover | kHz | no figure | 56.9466 | no figure | 53.5329 | 28.838 |
+| ok_running |  | no figure | 0.9999 | no figure | 0.999906 | 0.999842 |
+| core_headroom | mV | no figure | 66.5528 | no figure | 67.265 | 111.228 |
+| ea_headroom | mV | no figure | 94.5912 | no figure | 59.5406 | 71.8729 |
+| snr | dB | no figure | 25.4944 | no figure | 24.6007 | 24.9335 |
+| vref_typ | V | 0.603009 | no figure | 0.59609 | no figure | no figure |
+| vref | V | 0.603009 | no figure | 0.59609 | no figure | no figure |
+| idd | uA | 9.0732 | no figure | 11.6245 | no figure | no figure |
+| settle | ms | 0.535165 | no figure | 0.431846 | no figure | no figure |
+| startup_peak | V | 0.602296 | no figure | 0.594437 | no figure | no figure |
+| startup_final | V | 0.603614 | no figure | 0.594798 | no figure | no figure |
+| startup_tail |  | 0.609194 | no figure | 0.719168 | no figure | no figure |
 <!-- crossings end -->
 
-The table above was written by `make crossings` on the revised core. At ss_hot and ff_hot_low (85 C at 1.14 V) the operating point of the whole-chip static benches (core, noise, psrr, stab_core, stab_buf) fails, so those benches give no figure there and their rows are missing from the table; trim, which starts at 27 C and sweeps to the corner's temperature, gives figures there. At ff_cold, ss_cold_bcs and ff_hot_wcs the static benches converge. In that run the two seq rows asked for exactly 96 while the bench measures 96.0002 to 96.0004 periods, and buf_off (0.013 mV) was refused for its unit; both rows were corrected afterwards and not run again. The gaps are listed in `signoff/pending`.
+The table above was written by `make crossings` on commit c6c32d0 (2026-12-24, schematic; the whole-chip static benches' two calls were run by hand with the commands that the target now holds, and the table written from the folders that the target reads). "no figure" marks a bench that was not run there or gave no figure: main and the ramp start run only at ss_hot and ff_hot_low (85 C at 1.14 V), where the lock's corners do not reach; the whole-chip static benches (core, noise, psrr, stab_core, stab_buf) run at all five crossings, but their operating point fails at ss_hot and ff_hot_low. At 85 C on 1.14 V main regulates (vref 0.6030 and 0.5961 V) and the start from a ramp settles in 0.535 and 0.432 ms with no overshoot. Two rows are missed at the crossings: core_crossover at ff_cold (56.9 kHz) and ss_cold_bcs (53.5 kHz) against 50 kHz, where the bcs MIM gives less capacitance at vg (the core loop's phase margin is 69 and 70 deg there), and the headroom rows at ss_hot, whose static operating point is reached only by a temperature sweep (doc/notes/crossings-hot-low.md). Both are listed in `signoff/pending` (crossings).
 
 ## Layout
 
