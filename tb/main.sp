@@ -37,10 +37,73 @@ cload vref 0 10p
 .include inc/seq_done.inc
 .ic v(xgrove.filt)={filter_start} v(xgrove.xfilter.n1)={filter_start} v(vref)={filter_start}
 
+* Settled output, for the vref_settled row. Once settled the filter carries no
+* current but its leakage, so its output is the chopped mean of the tap less
+* the drop that the leakage makes across R1 and R2, and vref is that plus the
+* buffer's offset. A first run measures that mean: from 1.5 us the filter's
+* two nodes follow the tap through bench sources, less the drops of the
+* operating point, so the tap carries its settled load and nothing else, and
+* from 17 us the bias gate vgf is held at the chopped mean of vg plus its own
+* drop across RF. The sources are off in the runs that follow.
+.param follow_on=1
+vdrop_n1 drop_n1 0 0
+vdrop_filt drop_filt 0 0
+vhold_vgf hold_vgf 0 0.6
+ven_tap en_tap 0 pwl(0 0 1.5u 0 2u 1)
+ven_vgf en_vgf 0 pwl(0 0 16.5u 0 17u 1)
+bfollow_n1 xgrove.xfilter.n1 0 i = {follow_on} * 1m * v(en_tap) * (v(xgrove.xfilter.n1) - v(xgrove.tap) + v(drop_n1))
+bfollow_filt xgrove.filt 0 i = {follow_on} * 1m * v(en_tap) * (v(xgrove.filt) - v(xgrove.tap) + v(drop_filt))
+bhold_vgf xgrove.xcore.vgf 0 i = {follow_on} * 1m * v(en_vgf) * (v(xgrove.xcore.vgf) - v(hold_vgf))
+
 .control
 set num_threads=1
 .include inc/corner_start.inc
-save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.follow) v(xgrove.ok) v(xgrove.p1) v(xgrove.p2)
+save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.follow) v(xgrove.ok) v(xgrove.p1) v(xgrove.p2) v(xgrove.filt) v(xgrove.xfilter.n1) v(xgrove.vg) v(xgrove.xcore.vgf)
+
+* Settled output: the drops from a plain operating point, which has no .ic
+op
+let op_ok = v(xgrove.ok) gt v(supply) / 2
+let op_done = (v(xgrove.fast) lt 0.1) and (v(xgrove.follow) lt 0.1)
+if (op_ok and op_done) eq 0
+  echo "wrong state: the plain operating point has ok, fast or follow wrong"
+  quit 1
+end
+let drop_n1 = v(xgrove.tap) - v(xgrove.xfilter.n1)
+let drop_filt = v(xgrove.tap) - v(xgrove.filt)
+let vgf_drop = v(xgrove.xcore.vgf) - v(xgrove.vg)
+alter vdrop_n1 dc = $&drop_n1
+alter vdrop_filt dc = $&drop_filt
+set drop_filt = $&drop_filt
+set vgf_drop = $&vgf_drop
+stop when time > 16.25u
+tran 50n 35u 0 250n
+let free_end = time[length(time) - 1]
+if free_end lt 16.25e-6
+  echo "no transient: the settled-output run stopped at $&free_end s"
+  quit 1
+end
+meas tran vg_mean avg v(xgrove.vg) from=10u to=15u
+let vgf_level = vg_mean + ($vgf_drop)
+alter vhold_vgf dc = $&vgf_level
+delete all
+resume
+let free_end = time[length(time) - 1]
+if free_end lt 34.999e-6
+  echo "no transient: the settled-output run stopped at $&free_end s"
+  quit 1
+end
+meas tran tap_free_before avg v(xgrove.tap) from=25u to=30u
+meas tran tap_free avg v(xgrove.tap) from=30u to=35u
+let free_drift_uv = (tap_free - tap_free_before) * 1e6
+echo "free_drift_uv = $&free_drift_uv"
+if abs(free_drift_uv) gt 50
+  echo "wrong state: the free tap moves by $&free_drift_uv uV between its last two periods"
+  quit 1
+end
+let settled_filt = tap_free - ($drop_filt)
+set settled_filt = $&settled_filt
+alterparam follow_on=0
+reset
 
 * We run four periods to find the chopped mean of the core output, then
 * start again with the filter charged to it, because the filter would take
@@ -137,6 +200,11 @@ end
 * slow mode still moves vref by about 0.4 mV over the window.
 set drift_limit_uv = 2000
 .include inc/ripple.inc
+meas tran filt_mean avg v(xgrove.filt) from=50u to=100u
+let vref_settled = $settled_filt + vref_mean - filt_mean
+let settle_mv = abs(vref_mean - vref_settled) * 1000
+echo "vref_settled = $&vref_settled"
+echo "settle_mv = $&settle_mv"
 echo "vref = $&vref_mean"
 echo "idd_ua = $&idd"
 .endc
