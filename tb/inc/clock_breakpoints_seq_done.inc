@@ -7,9 +7,9 @@
 * (about 19 ns after the edge at tt, 16 to 23 ns at the corners). We place a
 * breakpoint every 0.5 ns from 0.5 to 2.5 ns and every 1 ns from 12 to 31 ns.
 * Each interval costs three to five steps, because ngspice restarts after a
-* breakpoint at a tenth of the shorter neighbouring interval. main alters the
-* far-edge part for its second run to a narrow comb around the edge that its
-* first run measured. A startup run with breakpoints like these stopped at an
+* breakpoint at a tenth of the shorter neighbouring interval. main narrows the
+* far-edge part, while its run is stopped at 16.25 us, to a comb around the
+* edge it has measured. A startup run with breakpoints like these stopped at an
 * edge while the sequencer counted, so the benches where it counts use
 * clock_breakpoints.inc.
 * The source loads nothing.
