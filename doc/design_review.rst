@@ -1,7 +1,7 @@
 GROVE design review
 ===================
 
-The plan was reviewed before design work by reading and hand arithmetic, and a second reading added two more cases (P1 and P2). One more fault was found while the first circuit was simulated (D1). F1 to F8 come from a review of the first circuit, V1 to V4 from a reading of the revised plan, C1 to C6 from a review of the corners work and E1 to E5 from a reading of the revised start plan. Each row names the failing case, how serious it is, the fix in the circuit, and the run that covers it with that run's result now. The results come from the signoff sim runs listed in the README, on the schematic netlists.
+The plan was reviewed before design work by reading and hand arithmetic, and a second reading added two more cases (P1 and P2). One more fault was found while the first circuit was simulated (D1), and one in main's figures (M1). F1 to F8 come from a review of the first circuit, V1 to V4 from a reading of the revised plan, C1 to C6 from a review of the corners work and E1 to E5 from a reading of the revised start plan. Each row names the failing case, how serious it is, the fix in the circuit, and the run that covers it with that run's result now. The results come from the signoff sim runs listed in the README, on the schematic netlists.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - serious
      - Q1 is 24 and Q2 192 separate npn13G2 instances, trim of 0.4 % steps from -3.2 % to +2.8 %.
      - spread (main, 30 samples); dvbe_sigma (core, 30 samples)
-     - spread met: 0.470 % sigma/mean over 30 samples at tt (limit 0.833 %); dvbe_sigma met: 0.594 mV over 30 samples (limit 0.63 mV)
+     - spread met: 0.607 % sigma/mean over 30 samples at tt (limit 0.833 %; main at commit b974d70); dvbe_sigma met: 0.594 mV over 30 samples (limit 0.63 mV)
    * - R2
      - A 5 mV amplifier offset puts a 7 to 10 % triangle on every current gated by vg, and the buffer's sink current carries it to vref as about 1 mV.
      - serious
      - iamp and ibuf come from PMOS copies whose gate sees vg through 4.9 Mohm of rhigh and 15 pF (a 2 kHz pole).
      - ripple (main, 30 samples, three corners)
-     - ripple open: 0.79 to 14.6 uV over 30 samples at tt (limit 100 uV), no figure at slow_cold and fast_hot
+     - ripple open: at most 6.96, 6.09 and 8.20 uV over the samples at tt, slow_cold and fast_hot (limit 100 uV, main at commit b974d70); slow_cold sample 1 gives no figure
    * - R3
      - At slow_cold the minimum-length tap and bypass gates are off, the ladder's slow mode is 350 to 460 us, and 160 us of bypass leaves 5 to 33 % of the step.
      - serious
@@ -82,9 +82,9 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
    * - R12
      - A 1 ms whole-circuit transient in 93 runs of main overruns the CI time.
      - minor
-     - main starts from the operating point with the sequencer done and the filter charged to the chopped mean, and records 30 periods.
+     - main runs one transient of 20 periods from the operating point with the sequencer done, its filter and bias gate started at their settled levels by bench sources.
      - the CPU time of each bench in the README
-     - main about 100 s a run at each corner; startup and enable in CI at all three corners with 1400 to 1774 s of transient analysis a run; the clean-clone CI run of 627ff35 took 56 min 39 s and 332 min of CPU on 8 cores
+     - main about 120 s a run at tt on an idle machine; startup and enable in CI at all three corners with 1400 to 1774 s of transient analysis a run; the clean-clone CI run of 627ff35 took 56 min 39 s and 332 min of CPU on 8 cores
    * - P1
      - The output cascode cannot hold its source above va when warm: va falls to about 0.46 V at 85 C while the top of R3 must reach 0.617 V.
      - serious
@@ -103,6 +103,12 @@ The plan was reviewed before design work by reading and hand arithmetic, and a s
      - The amplifier's tail doubled (input gm about 31.5 uS), the bias copies on vgf cut from 250 to 40 um2, 51 pF of MIM at vg to hold the crossover, and R1 shortened by 1.2 % to centre the slope (doc/notes/tc-fast-hot.md).
      - tc at every corner
      - tc 7.8, 33.8 and 31.7 ppm/C at tt, slow_cold and fast_hot (limit 50)
+   * - M1
+     - main read vref before it settled: its filter started from a tap mean pulled towards 0.6 V.
+     - serious
+     - Slow nodes started at their settled levels by released bench sources.
+     - vref_settled (main, 30 samples)
+     - met, 2.2 uV at worst
    * - F1
      - The ripple figure integrated a one-point vector named like the node, so it read a constant.
      - serious

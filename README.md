@@ -14,15 +14,16 @@ A current-mode (Banba) core sums a PTAT and a CTAT current in three cascoded PMO
 
 ## Results
 
-Every figure below comes from the schematic netlists (the drawn blocks are signed off on their own, but the whole-chip rows do not use their extracted netlists yet) and from the `signoff run signoff/grove.toml` of `make test` on commit 627ff35 in a fresh clone, with 30 samples where a row has samples; the start figures come from the same run, where startup and enable run at all three corners. The model rows come from the real-number model, as marked. Rows marked open are in `signoff/pending` with their reasons.
+Every figure below comes from the schematic netlists (the drawn blocks are signed off on their own, but the whole-chip rows do not use their extracted netlists yet) and from the `signoff run signoff/grove.toml` of `make test` on commit 627ff35 in a fresh clone, with 30 samples where a row has samples; the start figures come from the same run, where startup and enable run at all three corners. The rows of main (vref_typ, idd, vref, spread, ripple and vref_settled) come instead from `signoff sim signoff/grove.toml main --corner tt,slow_cold,fast_hot --samples 30` on commit b974d70, after main's start was mended (doc/notes/main-settled-start.md). The model rows come from the real-number model, as marked. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| vref_typ | 0.597 to 0.603 V | 0.599653 V | | | main | met |
+| vref_typ | 0.597 to 0.603 V | 0.599434 V | | | main | met |
 | idd | 12 uA at most | 10.18 uA | | | main | met |
-| vref | 0.585 to 0.615 V | 0.599653 V | 0.601491 V | 0.596116 V | main | met |
-| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.464 % over 30 samples | | | main | met |
-| ripple | 100 uV peak | 0.003 uV; 0.32 to 6.9 uV over 30 samples | 0.008 uV; 0.31 to 6.0 uV over 30 samples | 0.061 uV; 0.30 to 8.0 uV over 29 samples, sample 7 gives no figure (doc/notes/main-fast-hot-samples.md) | main | open |
+| vref | 0.585 to 0.615 V | 0.599434 V | 0.601857 V | 0.594753 V | main | met |
+| spread | 0.833 % sigma/mean (2.5 % at 3 sigma) | 0.607 % over 30 samples (1.82 % at 3 sigma) | | | main | met |
+| ripple | 100 uV peak | 0.003 uV; 0.32 to 6.96 uV over 30 samples | 0.002 uV; 0.31 to 6.09 uV over 29 samples, sample 1 gives no figure (doc/notes/main-settled-start.md) | 0.001 uV; 0.34 to 8.20 uV over 30 samples | main | open |
+| vref_settled (project) | 0.3 mV from the settled output, every sample | 2.2 uV at worst over 30 samples | | | main | met |
 | tc | 50 ppm/C | 7.87 | 33.95 | 31.94 | tc | met |
 | tc_stretch | 30 ppm/C | 7.87 | 33.95 | 31.94 | tc | missed at slow_cold and fast_hot (stretch, gates nothing) |
 | noise | 40 uVrms | 27.29 | 25.66 | 31.57 | noise (.noise estimate) | met |
@@ -49,7 +50,7 @@ Every figure below comes from the schematic netlists (the drawn blocks are signe
 | ok_running (project) | 0.9 of the supply | 0.99991 | 0.99992 | 0.99983 | core | met |
 | startup_leak (project) | 0.3 nA | 0.0012 nA | 0.0011 nA | 0.0031 nA | startup_off | met |
 
-Rows that the lock judges at tt only (vref_typ, idd, spread, dvbe_sigma) were not run at the other corners. The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. The bench prints its largest contributors, and `tools/fm.tcl` turns the same density into residual FM and the phase-noise-limited SNR of "Tracking Phase Noise In Short-Range Radios" (Eq. 43 and 44). The ripple figure is the 200 kHz component with a fitted line taken out, so a settling output does not read as ripple (doc/notes/main-ripple-ramp.md); main also prints the line's change over the window and gives no figure above 2 mV.
+Rows judged at tt only (vref_typ, idd, spread, dvbe_sigma and vref_settled) are given at tt only. The noise figure is an estimate from `.noise` with the chopper switches held in one phase and the flicker of the chopped devices (the amplifier's input pair and its top current sources) taken out, because chopping moves it to 200 kHz. The bench prints its largest contributors, and `tools/fm.tcl` turns the same density into residual FM and the phase-noise-limited SNR of "Tracking Phase Noise In Short-Range Radios" (Eq. 43 and 44). The ripple figure is the 200 kHz component with a fitted line taken out, so a settling output does not read as ripple (doc/notes/main-ripple-ramp.md); main also prints the line's change over the window and gives no figure above 2 mV. vref_settled holds main's window to the output that each sample settles to: the tap's chopped mean with nothing drawing on it but the filter's leakage, less that leakage's drop across the filter, plus the buffer's offset.
 
 ## Start-up
 
@@ -207,7 +208,7 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 
 | Bench | What it runs | Figures | CPU time (tt, slow_cold, fast_hot) |
 |---|---|---|---|
-| main | 4 chopping periods to find the chopped mean of the core output, then 20 periods from a filter charged to it, with breakpoints at the clock edges | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean and a fitted line taken out), vref_drift_uv (the line's change over the window, 2 mV at most) | about 100 s a run at each corner (doc/notes/transient-cpu-time.md) |
+| main | one transient of 20 chopping periods with breakpoints at the clock edges, in which bench sources, released at 44 us, start the ripple filter and the bias gate vgf at the levels they settle to (doc/notes/main-settled-start.md) | vref, idd_ua, ripple_uv (200 kHz Fourier component with the mean and a fitted line taken out), vref_drift_uv (the line's change over the window, 2 mV at most), vref_settled and settle_mv (the settled output and the window's distance from it), free_drift_uv (the free tap's change over its last period before the filter is set, 50 uV at most) | about 120 s a run at tt on an idle machine; 9180 s for the 93 runs at three corners, 8 at a time (doc/notes/transient-cpu-time.md) |
 | tc | trim search at 27 C, then -20 to 85 C by temperature sweeps from 27 C, clock held low | tc_ppm, trim_code, slope_ppm | 208 s for the three corners |
 | noise | .noise from 10 Hz to 10 kHz, then tools/noise_report.tcl and tools/fm.tcl (supply pushing gain 20 MHz/V, 10 kHz deviation) | noise_uvrms, noise_with_flicker_uvrms, fm_hz, snr_db, phase_noise_1khz_dbc | 41 s for the three corners before the FM figures, 11 s at tt with them |
 | psrr | .ac on the supply | psrr_db at 1 kHz, 100 Hz and 10 kHz | 33 s for the three corners |
@@ -218,7 +219,7 @@ Every bench is a plain ngspice deck under `tb/` that includes `spice/grove.spice
 | startup_off | grove_startup alone, released, vg held | vg_leak_na | under 1 s |
 | startup, enable | from a supply ramp, or from enable after a ramp with en low, to 50 to 400 us after the filter bypass is released, clock running | settle_ms, ok_ms, handover_ms, release_ms, tap_filt_mv, filt_vref_mv, tail_ua, tail_fraction, vref_peak_v, vref_final_v, supply_ua | transient analysis time of the CI run of 627ff35: startup 1461, 1774 and 1405 s, enable 1508, 1750 and 1400 s at tt, slow_cold and fast_hot (290,000 to 386,000 Newton iterations), with the rest of the sign-off sharing 8 cores |
 | logic_flow | grove_seq through the stock OpenROAD flow at the slow and fast corners with a 5 % derate, then OpenSTA on the routed database (doc/notes/grove_seq-flow.md) | setup_slack_ns, hold_slack_ns, route_violations | about 75 s |
-| tests/tools/*.test | the ripple measurement (tb/inc/ripple.inc), the noise report, the FM figures, the netlist writer and the crossings table writer, each on inputs with a known answer and on missing or garbled ones | | seconds, in `make check-tools` |
+| tests/tools/*.test | the ripple measurement (tb/inc/ripple.inc), the settled-output measurement (tb/inc/settled.inc), the noise report, the FM figures, the netlist writer and the crossings table writer, each on inputs with a known answer and on missing or garbled ones | | seconds, in `make check-tools` |
 
 Each bench checks the state it reached before it prints a figure (doc/notes/bench-state-checks.md): vref between 0.55 and 0.65 V, a supply current of 4 to 16 uA, ok high and fast low, and a loop gain above 20 dB at 10 Hz on the stab benches. A run that fails the check prints the state it found and stops with an error, which voids it. Static-clock benches print fast_v and core_ua from that check. Below 27 C the static benches and main reach their corner from a `dc temp` sweep out of 27 C (tb/inc/corner_start.inc, doc/notes/corner-operating-point.md). The times are the user CPU time of `signoff sim` runs with one ngspice thread a run, on a machine shared with other runs, so they are upper figures.
 

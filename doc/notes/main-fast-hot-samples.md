@@ -27,6 +27,6 @@ What was run on the deck of that sample, each a hand run of the first transient 
 | | `.ic` on the filter nodes only (with or without vref), on n1 only, or at the filter value of the plain `op`; or the `.ic` replaced by a 1 mS pull to the start value that fades out in 1 ns | all fail |
 | 3. the analog hints from a `dc temp` sweep out of 27 C (the cold corners' start, run at 85 C) | the sweep reaches 85 C, the `op` and the transient op after it fail |
 
-So the circuit has a regulating solution at this sample, and Newton reaches it from the benches' hints, but only barely: any element or constraint added on the filter nodes, or 0.1 C of temperature, takes it out of reach. This is the fast_hot fault of corner-operating-point.md (kit models without step limiting; a device that keeps failing its own convergence test near the solution), whose root cause is still open. main needs the filter's start value (the filter would take about 1 ms to settle from the one-phase operating point), so dropping it is not a fix.
+So the circuit has a regulating solution at this sample, and Newton reaches it from the benches' hints, but only barely: any element or constraint added on the filter nodes, or 0.1 C of temperature, takes it out of reach. This is the fast_hot fault of corner-operating-point.md (kit models without step limiting; a device that keeps failing its own convergence test near the solution), whose root cause is still open. main needed the filter's start value (the filter would take about 1 ms to settle from the one-phase operating point), so dropping the `.ic` alone was not a fix.
 
-Sample 7 at fast_hot therefore still gives no ripple figure, and the ripple row stays in `signoff/pending` with the other samples' worst figure.
+Sample 7 at fast_hot therefore gave no ripple figure. main no longer puts an `.ic` on the filter nodes: it starts them from the operating point and sets them with bench sources during the run (main-settled-start.md), and sample 7 now runs: vref 0.600305 V, ripple 1.74 uV (`signoff sim signoff/grove.toml main --corner tt,slow_cold,fast_hot --samples 30` on commit b974d70, schematic).

@@ -4,14 +4,14 @@ The main, startup and enable benches simulate the whole reference with the 200 k
 
 ## What main does now
 
-main starts from the phase-averaged operating point with the sequencer held done, runs 20 us to find the chopped mean of the core output, and then records 20 chopping periods from a filter charged to it.
+main runs one transient of 100 us from the operating point with the sequencer held done, and stops it at 1.25, 16.25 and 41.25 us to set the bench sources that start its slow nodes (main-settled-start.md). Its figures come from the last 10 periods.
 
-| run | breakpoints | other settings |
+| part | breakpoints | other settings |
 | --- | --- | --- |
-| first, 20 us | clock_breakpoints_seq_done.inc: every 0.5 ns from 0.5 to 2.5 ns, every 1 ns from 12 to 31 ns | KLU, `reltol=1e-4`, `trtol=28`, step cap 250 ns |
-| second, 100 us | every 0.5 ns from 0.5 to 2.5 ns, every 1 ns from 5 ns before to 3 ns after the measured far phase edge | the same |
+| 0 to 16.25 us | clock_breakpoints_seq_done.inc: every 0.5 ns from 0.5 to 2.5 ns, every 1 ns from 12 to 31 ns | KLU, `reltol=1e-4`, `trtol=28`, step cap 100 ns |
+| 16.25 to 100 us | every 0.5 ns from 0.5 to 2.5 ns, every 1 ns from 5 ns before to 3 ns after the measured far phase edge | the same |
 
-Between the two runs the deck measures the far phase edge. It takes the time from the clock edge until the rising phase crosses half the supply, after the falling edge at 15 us and after the rising edge at 17.5 us, and keeps the later of the two. It then rewrites the comb source with `alter @vtick[pwl]` after the `reset`. A run that finds no edge between 5 and 60 ns stops without a figure. The 12 to 31 ns window of the first run has to cover every corner and sample, while the second run only needs 8 intervals around an edge it knows:
+While the run is stopped at 16.25 us the deck measures the far phase edge. It takes the time from the clock edge until the rising phase crosses half the supply, after the falling edge at 10 us and after the rising edge at 12.5 us, and keeps the later of the two. It then rewrites the comb source with `alter @vtick[pwl]`, which holds for the rest of the run. A run that finds no edge between 5 and 60 ns stops without a figure. The 12 to 31 ns window of the first part has to cover every corner and sample, while the rest only needs 8 intervals around an edge it knows. The edges below were measured with the earlier two-run deck, which took them at 15 and 17.5 us:
 
 | run | far phase edge |
 | --- | --- |
@@ -21,6 +21,8 @@ Between the two runs the deck measures the far phase edge. It takes the time fro
 | fast_hot, nominal and samples 1 and 2 | 16.01 to 16.24 ns |
 
 These come from the schematic, in `signoff sim signoff/grove.toml main --corner tt --samples 10 -j 2` and `--corner slow_cold,fast_hot --samples 2 -j 2`.
+
+The step is capped at 150 ns. Whether a run stops at a clock edge with the NaN below changes with the step pattern: with a cap of 250 ns five of the 30 slow_cold samples stopped at a rising edge between 67.5 and 87.5 us, with 100 ns one other (sample 8, at 67.5 us), and hand runs of those six decks with 125 or 150 ns ran through (main-settled-start.md). At tt the nominal run took 121 s of CPU with the 100 ns cap on an idle machine, against 133 s for the two-run deck it replaced.
 
 ## The NaN at the clock edges
 
@@ -87,7 +89,7 @@ Gear without breakpoints ran the first 20 us clean at tt and in samples 1, 2, 3 
 | idd_ua | 7.91674 | 7.91845 |
 | ripple_uv | 1.38797 | 1.38708 |
 
-The before column is the previous deck with the tie-cell hint added, because without it the operating point fails. Both hand runs are the deck that `signoff sim` generates for tt, run with `rusage` after each `tran`. At about 3.7 ms per iteration on an idle machine, main now needs about 85 s at tt, against about 125 s before. That is still well above the 60 s a run that 93 runs in an hour on 8 cores would allow.
+The before column is the previous deck with the tie-cell hint added, because without it the operating point fails. Both hand runs are the deck that `signoff sim` generates for tt, run with `rusage` after each `tran`. At about 3.7 ms per iteration on an idle machine, that deck needed about 85 s at tt, against about 125 s before. That was still well above the 60 s a run that 93 runs in an hour on 8 cores would allow.
 
 Mismatch samples and corners were run both ways, the previous deck (with the tie-cell hint) by hand and the new one with `signoff sim signoff/grove.toml main --corner tt --samples 5 -j 2` and `--corner slow_cold,fast_hot --samples 0 -j 2`. Every run reached its end and passed its state check, and no figure moved by more than 2 uV in vref, 2.2 nA in idd_ua or 0.5 % in ripple_uv:
 
@@ -115,13 +117,13 @@ The start benches print `rusage` after each part of the run (tb/inc/start_releas
 | 50 us after the release | 22849 | 22782 |
 | all | 316621 | 291347 |
 
-About 490 iterations go into each simulated microsecond while the sequencer counts, against about 180 in main's second run. The ramp and the enable window cost about 3000 iterations a microsecond, because the XSPICE guard holds trtol at 1 there, but they last only 10 us. At about 3.7 ms an iteration the whole run is about 20 minutes of CPU, and 85 % of it is the 96 cycles of the bypass, which the design sets.
+About 490 iterations go into each simulated microsecond while the sequencer counts, against about 180 in the 100 us run of main's two-run deck. The ramp and the enable window cost about 3000 iterations a microsecond, because the XSPICE guard holds trtol at 1 there, but they last only 10 us. At about 3.7 ms an iteration the whole run is about 20 minutes of CPU, and 85 % of it is the 96 cycles of the bypass, which the design sets.
 
 The difference from main is the comb. While the sequencer counts, its flip-flops switch at every clock edge, and the start benches keep the dense comb of tb/inc/clock_breakpoints.inc (every 0.1 ns for 4 ns, then every 1 ns to 30 ns). Two hand runs of the startup deck at tt tried a lighter one, every 0.25 ns from 0 to 3 ns and every 1 ns from 12 to 31 ns: with `trtol=7` it stopped with a timestep too small at 87.5 us, with `trtol=14` at 157.5 us, both while the sequencer counted. The dense comb therefore stays, and the start benches cost about 20 minutes of CPU a run.
 
 ## Left open
 
 - The NaN is not traced to a device or to a node, so the combs stay. Without them main at tt ran in 34797 iterations with Gear, which is no cheaper, and with looser settings it stopped. The next step is to see the matrix of the failing Newton iteration, which `mdump` did not give once the run had stopped.
-- main is at about 85 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take most of the accepted points.
-- The first run keeps the 19-interval far-edge comb, because the edge is not known before it. It is a fifth of the iterations.
-- Samples 11 to 30 at tt and samples 3 to 30 at slow_cold and fast_hot were not run with the new deck.
+- main is at about 120 s of CPU a run at tt on an idle machine, not 60 s. The two switching events of each edge still take most of the accepted points.
+- The first 16.25 us keep the 19-interval far-edge comb, because the edge is not known before it.
+- The step cap of main is chosen from runs, not from a cause: the NaN comes and goes with the step pattern.
