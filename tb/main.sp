@@ -74,7 +74,8 @@ save v(vref) v(supply) v(xgrove.tap) i(vsupply) v(xgrove.fast) v(xgrove.follow) 
 * edge with a timestep too small, the NaN of doc/notes/transient-cpu-time.md,
 * changes with the step pattern: with a cap of 250 ns five of the 30 slow_cold
 * samples stopped, with 100 ns one other, and with 125 or 150 ns none of
-* those six (doc/notes/main-settled-start.md).
+* those six; with 150 ns slow_cold sample 1 stops, which signoff/pending
+* lists (doc/notes/main-settled-start.md).
 stop when time > 1.25u
 tran 50n 100u 0 150n
 
