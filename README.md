@@ -225,7 +225,7 @@ Each bench checks the state it reached before it prints a figure (doc/notes/benc
 
 ## CI time
 
-`bash .ci/run` on a fresh clone of e2caea1, with an empty HOME and `../shared` beside it, on this 8-core machine with nothing else running (2026-12-25): green, 49 min 45 s of wall time and 313 min of CPU (18,699 s user and 67 s system, from `/usr/bin/time -v`); SIGNOFF PASS for grove_core and grove_ea, SIGNOFF OPEN for grove (41 of 42 spec items, the open one listed). An earlier run of 627ff35, with one single-thread simulation of our own beside it, took 56 min 39 s and 332 min of CPU; the figures in this README come from that run, and between the two only documents, the reasons in `signoff/pending` and the crossings target (outside CI) changed. The sign-off's CPU time was 181 minutes before the start benches; the six start runs add about 150 minutes. On a machine with 2 cores the same work would need about 160 minutes of wall time, more than the 120 minutes that CI may take, so a 2-core machine cannot run this CI in time today.
+`bash .ci/run` on a fresh clone of a947ead, with an empty HOME and `../shared` beside it, on this 8-core machine with nothing else running (2026-12-25): green, 53 min 52 s of wall time and 336 min of CPU (20,082 s user and 62 s system, from `/usr/bin/time -v`); SIGNOFF PASS for grove_core and grove_ea, SIGNOFF OPEN for grove (42 of 43 spec items, the open one, ripple at slow_cold sample 1, listed). main's figures in that run are those of the results table. The sign-off's CPU time before the start benches is about 185 minutes, 153 of them main's 93 runs (9180 s in a `signoff sim` of the same deck); the six start runs add about 150 minutes. On a machine with 2 cores the same work would need about 170 minutes of wall time, more than the 120 minutes that CI may take, so a 2-core machine cannot run this CI in time today.
 
 ## Layout of the repository
 
